@@ -1,0 +1,44 @@
+# ragcell: layouts, netlists and sign-off
+
+PDK_ROOT ?= /opt/pdk
+MAGIC    ?= magic
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
+KITS     := sky130
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+magicrc_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+sources        := $(wildcard ragcell/*.tcl ragcell/kit/*.tcl) cells/build.tcl
+
+.PHONY: all cells check test signoff signoff-all layout-checks clean
+
+all: signoff
+
+cells: $(KITS:%=build/%/cells.done)
+
+build/%/cells.done: cells/%.tcl $(sources)
+	rm -rf build/$* && mkdir -p build/$*
+	RAGCELL_KIT=$* RAGCELL_OUT=build/$* $(MAGIC) -dnull -noconsole \
+	    -rcfile $(magicrc_$*) cells/build.tcl > build/$*/build.log 2>&1 \
+	    || { tail -20 build/$*/build.log; exit 1; }
+	touch $@
+
+layout-checks: cells
+	$(PYTHON) checks/layout_checks.py build/sky130
+
+signoff: cells layout-checks
+	signoff run signoff/prims_sky130.toml
+
+test:
+	tclsh tests/run.tcl
+
+signoff-all: cells layout-checks
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+check: test signoff-all
+
+clean:
+	rm -rf build

@@ -1,0 +1,55 @@
+# Builds every cell of a kit's recipe: GDS, SPICE netlist and marks.
+# RAGCELL_KIT=sky130 RAGCELL_OUT=build/sky130 magic -dnull -noconsole -rcfile <magicrc> cells/build.tcl
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root ragcell]
+package require ragcell
+
+proc fail {message} {
+    puts stderr "build: $message"
+    exit 1
+}
+
+foreach name {RAGCELL_KIT RAGCELL_OUT} {
+    if {![info exists ::env($name)]} { fail "$name is not set" }
+}
+set kit_name $::env(RAGCELL_KIT)
+set outdir $::env(RAGCELL_OUT)
+set kit [ragcell::kit $kit_name]
+foreach folder {gds spice marks} {
+    file mkdir [file join $outdir $folder]
+}
+set marks [dict create]
+
+proc mark {cell kind args} {
+    global marks
+    dict lappend marks $cell [list $kind {*}[join $args]]
+}
+
+proc write_cell {cell ports extra_ports lines} {
+    global outdir kit_name marks
+    load $cell -silent
+    select top cell
+    gds write [file join $outdir gds $cell.gds]
+
+    set spice [open [file join $outdir spice $cell.spice] w]
+    puts $spice "* $cell: written by cells/build.tcl from cells/$kit_name.tcl"
+    puts $spice ".subckt $cell $ports $extra_ports"
+    foreach line $lines { puts $spice $line }
+    puts $spice ".ends $cell"
+    close $spice
+
+    set out [open [file join $outdir marks $cell.marks] w]
+    puts $out "# $cell: written by cells/build.tcl from cells/$kit_name.tcl"
+    foreach entry [expr {[dict exists $marks $cell] ? [dict get $marks $cell] : {}}] {
+        puts $out [join $entry " "]
+    }
+    close $out
+    puts "build: $cell"
+}
+
+if {[catch {source [file join $root cells $kit_name.tcl]} message]} {
+    puts stderr $::errorInfo
+    fail $message
+}
+quit -noprompt

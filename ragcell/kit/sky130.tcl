@@ -1,0 +1,75 @@
+# SKY130 layer table for ragcell. Lengths in um.
+
+ragcell::kit_define sky130 {
+    tech      sky130A
+    grid      0.005
+    spice_lib {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
+
+    layer {
+        poly      poly
+        polycont  pc
+        li        locali
+        mcon      viali
+        m1        metal1
+        via1      via1
+        m2        metal2
+        via2      via2
+        m3        metal3
+        dnwell    dnwell
+        nwell     nwell
+        pwell     pwell
+        ptap      mvpsd
+        ptapcont  mvpsc
+        ntap      mvnsd
+        ntapcont  mvnsc
+    }
+
+    device {
+        nmos5 {
+            gate      mvnfet
+            diff      mvndiff
+            diffcont  mvndc
+            spice     sky130_fd_pr__nfet_g5v0d10v5
+            polarity  n
+            wmin      0.42
+            lmin      0.50
+        }
+    }
+
+    rule {
+        cont_size        0.17
+        cont_space       0.17
+        cont_gate_space  0.06
+        diff_cont_enc    0.06
+        poly_cont_enc    0.08
+        poly_cont_diff   0.22
+        gate_ext         0.13
+        poly_space       0.21
+        li_width         0.17
+        li_space         0.17
+        li_cont_enc      0.08
+        mcon_size        0.17
+        mcon_space       0.19
+        m1_mcon_enc      0.06
+        m1_width         0.14
+        m1_space         0.14
+        via1_size        0.26
+        via1_space       0.17
+        m1_via1_enc      0.03
+        m2_via1_enc      0.03
+        m2_width         0.14
+        m2_space         0.14
+        tap_width        0.29
+        diff_tap_space   0.38
+        tap_nwell_space  0.13
+        body_nwell_space 0.20
+        diff_nwell_space 0.34
+        ntap_nwell_enc   0.33
+        nwell_dnwell_out 0.40
+        nwell_dnwell_in  1.03
+        nwell_space      2.00
+        dnwell_width     3.00
+        pwell_tap_enc    0.00
+        dnwell_ring_tap  0.13
+    }
+}
