@@ -15,7 +15,7 @@ foreach name {RAGCELL_KIT RAGCELL_OUT} {
 }
 set kit_name $::env(RAGCELL_KIT)
 set outdir $::env(RAGCELL_OUT)
-set kit [ragcell::kit $kit_name]
+if {[catch {ragcell::kit $kit_name} kit]} { fail $kit }
 foreach folder {gds spice marks} {
     file mkdir [file join $outdir $folder]
 }
@@ -52,4 +52,4 @@ if {[catch {source [file join $root cells $kit_name.tcl]} message]} {
     puts stderr $::errorInfo
     fail $message
 }
-quit -noprompt
+exit 0

@@ -1,0 +1,48 @@
+# Bad parameters inside Magic: each call must fail and leave no cell or paint.
+
+lappend auto_path [file join $::env(RAGCELL_ROOT) ragcell]
+package require ragcell
+set kit [ragcell::kit sky130]
+
+proc painted {cell} {
+    load $cell -silent
+    select top cell
+    set values [box values]
+    # an empty cell reports a 1 x 1 box
+    expr {([lindex $values 2] - [lindex $values 0]) * ([lindex $values 3] - [lindex $values 1]) > 1}
+}
+
+proc attempt {label script} {
+    set before [cellname list allcells]
+    set code [catch {uplevel #0 $script} message]
+    set after [cellname list allcells]
+    set new [lmap cell $after {expr {$cell in $before ? [continue] : $cell}}]
+    puts "CASE $label code=$code new={$new} message={$message}"
+}
+
+attempt ratio_fraction {ragcell::array $kit -name bad1 -w 10 -l 1 -ratio {1 6.5}}
+attempt ratio_zero     {ragcell::array $kit -name bad2 -w 10 -l 1 -ratio {1 0}}
+attempt width_small    {ragcell::array $kit -name bad3 -w 0.8 -l 1 -ratio {1 6}}
+attempt length_small   {ragcell::array $kit -name bad4 -w 10 -l 0.45 -ratio {1 6}}
+attempt type_unknown   {ragcell::array $kit -name bad5 -type pfet -w 10 -l 1 -ratio {1 6}}
+attempt kit_unknown    {ragcell::array [ragcell::kit nokit] -name bad6 -w 10 -l 1 -ratio {1 6}}
+
+load host -silent
+attempt guard_kind     {ragcell::guard $kit -around {0 0 10 10} -kind nwell}
+attempt guard_space    {ragcell::guard $kit -around {0 0 10 10} -space 0.1}
+attempt guard_around   {ragcell::guard $kit -around {0 0 10}}
+puts "HOST painted=[painted host]"
+
+attempt good_array     {set layout [ragcell::array $kit -name good -w 10 -l 1 -ratio {1 6}]}
+load good -silent
+ragcell::guard $kit -around [dict get $layout bbox]
+select top cell
+drc check
+drc catchup
+puts "GOOD drc=[drc listall count total] painted=[painted good]"
+set ports {}
+for {set label [port first]} {$label != -1} {set label [port $label next]} {
+    lappend ports [port $label name]
+}
+puts "GOOD ports={[lsort $ports]}"
+quit -noprompt

@@ -1,0 +1,61 @@
+# Procedures inside Magic: bad parameters paint nothing, a good array draws clean
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root $::env(RAGCELL_ROOT)
+set magicrc [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
+                 sky130A libs.tech magic sky130A.magicrc]
+
+proc magic_run {script {environment {}}} {
+    global magicrc
+    set command [list env {*}$environment magic -dnull -noconsole -rcfile $magicrc $script]
+    set code [catch {exec {*}$command 2>@1} output]
+    list $code $output
+}
+
+lassign [magic_run [file join $root tests cases magic_params.tcl]] code output
+set cases [dict create]
+foreach line [split $output \n] {
+    if {[regexp {^CASE (\S+) (.*)$} $line - name rest]} { dict set cases $name $rest }
+    if {[regexp {^(HOST|GOOD) (.*)$} $line - name rest]} { dict append cases $name "$rest " }
+}
+
+proc case {name} {
+    global cases
+    if {![dict exists $cases $name]} { return "case $name did not run" }
+    dict get $cases $name
+}
+
+foreach {name pattern} {
+    ratio_fraction {code=1 new={} message={*-ratio {1 6.5}*not an integer*}}
+    ratio_zero     {code=1 new={} message={*holds 0 units*}}
+    width_small    {code=1 new={} message={*-w 0.8 over 2 fingers*below the minimum 0.42*}}
+    length_small   {code=1 new={} message={*-l = 0.45 is below the minimum 0.5*}}
+    type_unknown   {code=1 new={} message={*unknown device type 'pfet'*}}
+    kit_unknown    {code=1 new={} message={*unknown kit 'nokit'*}}
+    guard_kind     {code=1 new={} message={*-kind 'nwell'*}}
+    guard_space    {code=1 new={} message={*-space = 0.1 is below*}}
+    guard_around   {code=1 new={} message={*must be a rectangle*}}
+} {
+    test magic-$name "bad parameter $name fails and draws nothing" -body {
+        case $name
+    } -match glob -result $pattern
+}
+
+test magic-host {failed guard calls left the host cell empty} -body {
+    string trim [case HOST]
+} -result {painted=0}
+
+test magic-good {a good array and ring draw clean with all pins} -body {
+    string trim [case GOOD]
+} -result {drc=0 painted=1 ports={A D1 D2 G NW VSS}}
+
+test magic-build-nokit {the recipe runner refuses an unknown kit and writes no cell} -body {
+    set out [file join [tcltest::temporaryDirectory] build_nokit]
+    file delete -force $out
+    lassign [magic_run [file join $root cells build.tcl] [list RAGCELL_KIT=nokit RAGCELL_OUT=$out]] code output
+    list $code [regexp {unknown kit 'nokit'} $output] [glob -nocomplain -directory $out */*]
+} -result {1 1 {}}
+
+cleanupTests

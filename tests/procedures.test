@@ -1,0 +1,244 @@
+# Parameter checks and placement, in plain tclsh
+
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join $::env(RAGCELL_ROOT) ragcell]
+package require ragcell
+
+set kit [ragcell::kit sky130]
+set good {-name cell -w 10 -l 1 -ratio {1 6}}
+
+proc plan_error {args} {
+    global kit
+    if {![catch {ragcell::array_plan $kit $args} message]} {
+        return "no error"
+    }
+    return $message
+}
+
+proc guard_error {args} {
+    global kit
+    if {![catch {ragcell::guard_plan $kit $args} message]} {
+        return "no error"
+    }
+    return $message
+}
+
+# kits
+
+test kit-1 {unknown kit is refused} -body {
+    ragcell::kit nokit
+} -returnCodes error -result {ragcell: unknown kit 'nokit'}
+
+test kit-2 {a path is no kit name} -body {
+    ragcell::kit ../kit/sky130
+} -returnCodes error -match glob -result {*unknown kit*}
+
+test kit-3 {the table names the device model} -body {
+    dict get [ragcell::device $kit nmos5] spice
+} -result sky130_fd_pr__nfet_g5v0d10v5
+
+test kit-4 {unknown device type is refused} -body {
+    ragcell::device $kit pmos9
+} -returnCodes error -match glob -result {*unknown device type 'pmos9'*}
+
+test kit-5 {unknown rule is refused} -body {
+    ragcell::rule $kit no_such_rule
+} -returnCodes error -match glob -result {*no rule 'no_such_rule'*}
+
+# array parameters
+
+test array-1 {the recipe's parameters pass} -body {
+    dict get [ragcell::array_plan $kit $good] placement
+} -result {{1 1 1 0 1 1 1}}
+
+test array-2 {non-integer ratio} -body {
+    plan_error -name cell -w 10 -l 1 -ratio {1 6.5}
+} -match glob -result {*-ratio {1 6.5}*not an integer*}
+
+test array-3 {zero units} -body {
+    plan_error -name cell -w 10 -l 1 -ratio {0 6}
+} -match glob -result {*-ratio {0 6} holds 0 units*}
+
+test array-4 {negative units} -body {
+    plan_error -name cell -w 10 -l 1 -ratio {1 -6}
+} -match glob -result {*-ratio*holds -6 units*}
+
+test array-5 {empty ratio} -body {
+    plan_error -name cell -w 10 -l 1 -ratio {}
+} -match glob -result {*-ratio is empty*}
+
+test array-6 {finger width just below the minimum} -body {
+    plan_error -name cell -w 0.83 -l 1 -ratio {1 1} -fingers 2 -rows 2
+} -match glob -result {*-w 0.83 over 2 fingers gives 0.415 um, below the minimum 0.42*}
+
+test array-7 {finger width at the minimum passes} -body {
+    plan_error -name cell -w 0.84 -l 1 -ratio {2 2}
+} -result {no error}
+
+test array-8 {length just below the minimum} -body {
+    plan_error -name cell -w 10 -l 0.495 -ratio {1 6}
+} -match glob -result {*-l = 0.495 is below the minimum 0.5*}
+
+test array-9 {length at the minimum passes} -body {
+    plan_error -name cell -w 10 -l 0.5 -ratio {1 6}
+} -result {no error}
+
+test array-10 {unknown device type} -body {
+    plan_error -name cell -type pmos9 -w 10 -l 1 -ratio {1 6}
+} -match glob -result {*unknown device type 'pmos9'*}
+
+test array-11 {missing width} -body {
+    plan_error -name cell -l 1 -ratio {1 6}
+} -match glob -result {*option -w is required*}
+
+test array-12 {unknown option} -body {
+    plan_error -name cell -w 10 -l 1 -ratio {1 6} -colour red
+} -match glob -result {*unknown option '-colour'*}
+
+test array-13 {odd finger count} -body {
+    plan_error -name cell -w 9 -l 1 -ratio {1 6} -fingers 3
+} -match glob -result {*-fingers 3 must be even*}
+
+test array-14 {width not a number} -body {
+    plan_error -name cell -w ten -l 1 -ratio {1 6}
+} -match glob -result {*-w must be a number, got 'ten'*}
+
+test array-15 {off-grid length} -body {
+    plan_error -name cell -w 10 -l 1.0025 -ratio {1 6}
+} -match glob -result {*must lie on the 0.005 um grid*}
+
+test array-16 {rows that do not divide the units} -body {
+    plan_error -name cell -w 10 -l 1 -ratio {1 6} -rows 2
+} -match glob -result {*-rows 2 does not divide the 7 units*}
+
+test array-17 {two odd counts cannot share a centroid} -body {
+    plan_error -name cell -w 10 -l 1 -ratio {1 3}
+} -match glob -result {*ratio {1 3} cannot be placed common-centroid*}
+
+test array-18 {one drain name per device} -body {
+    plan_error -name cell -w 10 -l 1 -ratio {1 6} -drains {N1}
+} -match glob -result {*-drains {N1} must name one net for each of the 2 devices*}
+
+test array-19 {nets must differ} -body {
+    plan_error -name cell -w 10 -l 1 -ratio {1 6} -drains {A N2}
+} -match glob -result {*must differ*}
+
+test array-20 {bad cell name} -body {
+    plan_error -name 1cell -w 10 -l 1 -ratio {1 6}
+} -match glob -result {*-name '1cell' is not a valid name*}
+
+test array-21 {fractional rows} -body {
+    plan_error -name cell -w 10 -l 1 -ratio {2 2} -rows 1.5
+} -match glob -result {*-rows must be an integer, got '1.5'*}
+
+# placement
+
+proc centroids {grid} {
+    set sums {}
+    set rows [llength $grid]
+    set columns [llength [lindex $grid 0]]
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set device [lindex $grid $row $column]
+            dict lappend sums $device [list $row $column]
+        }
+    }
+    set result {}
+    foreach device [lsort -integer [dict keys $sums]] {
+        set places [dict get $sums $device]
+        set row_sum 0.0
+        set column_sum 0.0
+        foreach place $places {
+            set row_sum [expr {$row_sum + [lindex $place 0]}]
+            set column_sum [expr {$column_sum + [lindex $place 1]}]
+        }
+        set count [llength $places]
+        lappend result [list $device $count [expr {$row_sum / $count}] [expr {$column_sum / $count}]]
+    }
+    return $result
+}
+
+test place-1 {1:6 puts MN1 in the middle} -body {
+    ragcell::centroid_placement {1 6} 1
+} -result {{1 1 1 0 1 1 1}}
+
+test place-2 {1:1 with four units is ABBA} -body {
+    ragcell::centroid_placement {2 2} 1
+} -result {{1 0 0 1}}
+
+test place-3 {2 x 2 is cross-coupled} -body {
+    ragcell::centroid_placement {2 2} 2
+} -result {{0 1} {1 0}}
+
+test place-4 {every device keeps its count and the common centroid} -body {
+    set bad {}
+    foreach {ratio rows} {{1 6} 1 {2 6} 1 {4 4} 1 {4 4} 2 {1 2 2} 1 {2 4 6} 2 {3 6} 3 {1 8} 3} {
+        set grid [ragcell::centroid_placement $ratio $rows]
+        set rows_n [llength $grid]
+        set columns [llength [lindex $grid 0]]
+        foreach entry [centroids $grid] {
+            lassign $entry device count row column
+            if {$count != [lindex $ratio $device]
+                || abs($row - ($rows_n - 1) / 2.0) > 1e-9
+                || abs($column - ($columns - 1) / 2.0) > 1e-9} {
+                lappend bad [list $ratio $rows $entry]
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test place-5 {equal devices alternate} -body {
+    ragcell::centroid_placement {4 4} 1
+} -result {{1 0 1 0 0 1 0 1}}
+
+# netlist
+
+test netlist-1 {1:6 netlist has one line per finger and two dummies} -body {
+    set netlist [ragcell::array_netlist $kit {*}$good]
+    set lines [dict get $netlist lines]
+    list [dict get $netlist ports] [llength [lsearch -all $lines XM1_*]] \
+        [llength [lsearch -all $lines XM2_*]] [llength [lsearch -all $lines XDUMMY*]] \
+        [lindex $lines 0]
+} -result {{G D1 D2 A NW} 2 12 2 {XM1_1 D1 G A A sky130_fd_pr__nfet_g5v0d10v5 w=5.0 l=1}}
+
+test netlist-2 {netlist refuses the same bad parameter} -body {
+    ragcell::array_netlist $kit -name cell -w 10 -l 1 -ratio {1 0}
+} -returnCodes error -match glob -result {*holds 0 units*}
+
+# guard parameters
+
+test guard-1 {good parameters pass} -body {
+    guard_error -around {0 0 10 10}
+} -result {no error}
+
+test guard-2 {three numbers are no rectangle} -body {
+    guard_error -around {0 0 10}
+} -match glob -result {*-around {0 0 10} must be a rectangle*}
+
+test guard-3 {reversed rectangle} -body {
+    guard_error -around {10 0 0 10}
+} -match glob -result {*-around {10 0 0 10} is empty or reversed*}
+
+test guard-4 {unknown kind} -body {
+    guard_error -around {0 0 10 10} -kind nwell
+} -match glob -result {*-kind 'nwell' must be ptap or ntap*}
+
+test guard-5 {space just below the tap-to-well rule} -body {
+    guard_error -around {0 0 10 10} -space 0.125
+} -match glob -result {*-space = 0.125 is below the minimum 0.13*}
+
+test guard-6 {space at the rule passes} -body {
+    guard_error -around {0 0 10 10} -space 0.13
+} -result {no error}
+
+test guard-7 {bad pin name} -body {
+    guard_error -around {0 0 10 10} -pin {V SS}
+} -match glob -result {*-pin 'V SS' is not a valid name*}
+
+test guard-8 {a corner that is not a number} -body {
+    guard_error -around {0 0 10 x}
+} -match glob -result {*-around must be a number, got 'x'*}
+
+cleanupTests
