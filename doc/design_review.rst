@@ -1,0 +1,107 @@
+Design review
+=============
+
+The converter plan was reviewed along three lines: ordinary operation, limits and mode changes, and the budgets. Each finding keeps its failing case, the fix now in the plan, and the test or run that covers it. A row whose test is not built yet says so, and its item stands on ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 28 22 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - The DC-loop OTA is about nine times too strong
+     - serious
+     - A 1 uA tail at gm/Id of 17 to 22 per volt gives 134 to 174 nS at a 1:64 split, not 15 nS. At 300 uA the loop crosses at 73 to 119 kHz and the 40 kHz gain falls 6 to 10 dB, so tz_change fails everywhere and opened_c could not count as a catch
+     - Gm at most 12 nS at ff_m40 with C 11% low, from a pair near 70 nA or a degenerated pair. DC gain (gm/Id) V_A / 2 of 40 or more, so the output node needs 4.2 GOhm or more
+     - Not built yet: tz_change at 9 corners and 40 samples (iv_sky130), and a loop-OTA bench printing Gm at ff_m40 against the hand value
+   * - R2
+     - A single-pair buffer cannot follow G
+     - serious
+     - G runs from 2.19 V at 10 nA to 0.59 V (tt) and 0.44 V (ss_m40) at 300 uA. An NMOS pair is off below about 1.1 V and a PMOS pair above about 1.6 V, so the loop clips and dc_shift reaches about 2 V
+     - Complementary input stage with roughly constant gm over 0.35 to 2.2 V
+     - Not built yet: dc_shift at all corners, and the buffer's worst tracking error over the six DC points as a row of our own
+   * - R3
+     - At 300 uA the bootstrapped path loads IN through the buffer's finite bandwidth
+     - serious
+     - Behind a buffer of bandwidth f_b the path adds 1/(2 pi f_b R_path) on IN, 4.4 pF at 20 MHz. With a 10 MHz buffer the bandwidth at 300 uA is 1.6 to 1.9 MHz at ss_m40
+     - Buffer closed-loop bandwidth of 50 MHz or more with 55 degrees of margin at 10 nA and 300 uA on ss_m40 and ff_85, 50 uA standing current. Cf chosen at both DC ends
+     - Not built yet: bandwidth at all six DC points on all corners, and a buffer loop-gain bench as a row of our own
+   * - R4
+     - Body effect turns the bootstrapped path into a negative resistance
+     - serious
+     - With bodies on VSS, V_SB moves as A follows IN, the path current falls, and the path is about -6.7 kOhm at 300 uA. The gain rises 5 to 11 dB and below A = 21.5 the TIA is unstable. The same body effect adds about 0.2 V of path drop
+     - MN1 and MN2 in an isolated p-well tied to A, in deep n-well on SKY130. SG13G2 shows its own isolation before its converter is drawn
+     - Built: ``ragcell::array`` draws the isolated p-well on A, and LVS of every array cell in ``prims_sky130`` matches with the bodies on A. The fault ``no_isolation`` (no deep n-well) must fail LVS, where A and VSS short. Not built yet: tz_change at 300 uA on all corners, and the path-impedance probe with and without the tie
+   * - R5
+     - Rf of 150 kOhm misses tz_midband on SG13G2
+     - serious
+     - rhigh at bcs and 85 C is 0.656 of nominal, so Tz is 99.6 dBOhm at A = 30. On SKY130 res low at 85 C gives 101.1 dBOhm
+     - Rf sized per kit from its lowest corner including temperature, at least 167 kOhm on SG13G2, Cf retuned at wcs and -40 C
+     - Not built yet: tz_midband at ff_85 on both kits, and a resistor probe per kit against the hand value
+   * - R6
+     - opened_c can void the ac run instead of failing tz_change
+     - minor
+     - With C cut the -3 dB point moves to 18 to 35 MHz, a sweep to 10 MHz fails the bw measure, and a voided run is no catch
+     - ac sweeps 100 Hz to 1 GHz and computes each figure on its own
+     - Not built yet: the opened_c fault entry must report tz_change failing
+   * - R7
+     - The tz_change budget used the wrong input impedance
+     - minor
+     - Rf/(1+A) is 4.84 kOhm at A = 30, not 3 kOhm, so bootstrap leakage is 0.67 dB and the total about 1.0 dB
+     - Budget corrected, tracking error carried as its own line (4.9% or less at ss_m40)
+     - Not built yet: tz_change
+   * - R8
+     - The dc_shift budget assumed a 1.2 V swing of A
+     - minor
+     - The path drop is 1.43 V at tt and up to 1.75 V at ss_m40, so the shift is about 45 mV at a loop gain of 40
+     - Budget corrected
+     - Not built yet: dc_shift
+   * - R9
+     - CI time is unproven
+     - minor
+     - 174 decks per converter configuration at 5 s each is 14.5 minutes in series, against 60 minutes for all of CI
+     - Each issue that adds runs measures the whole CI time
+     - ``doc/ci_time.md``, measured on this machine for the primitives
+
+Cases from the second review
+----------------------------
+
+These came from a second reading of the plan and the specification. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 24 24
+
+   * - #
+     - Case
+     - Why it holds
+     - Rule
+     - Status
+   * - S1
+     - The bootstrap buffer can oscillate while every row passes
+     - Margin is asked for only at 10 nA and 300 uA, but at 10 uA both input pairs conduct while the output stage has about 60 uA. The .op, .ac and .noise runs linearise and print normal figures. In the tran bench a 60 MHz pole pair growing at 1e7 per second is damped by the trapezoidal rule at 0.25 us steps: the factor per step is abs(1 + zh/2) / abs(1 - zh/2) = 1.0011 for zh = 2.5 + 94j, about 1.6 over 400 steps, so the growth stays invisible
+     - At all six DC currents and every corner, a short transient on the extracted converter with a small current step and a largest time step of 1 ns. It fails when the ringing does not decay
+     - Not built yet (converter benches); on ``signoff/pending`` as ``brief:stability:buffer_ringing``
+   * - S2
+     - The crossing check runs only the bench that cannot see the AC rows
+     - The shortest bench is op, which prints only dc_shift_mv and idd_ma. With ff transistors and high resistors Rf/(1+A) rises while the transistors' part of the path falls, so the buffer's tracking error takes more signal than at ss_m40, where the 4.9% line was set
+     - op, ac, noise and tran at every mixed transistor and passive crossing, at -40, 27 and 85 C, before the corners count as closed
+     - Not built yet (crossings follow the converter layout); on ``signoff/pending`` as ``brief:crossings:all_benches``
+   * - S3
+     - The signed-off fuse bank cannot be given a blown bit
+     - With the eight links inside fuse_bank, a bench resistor can only sit in parallel with an intact link, so every pattern reads as intact, and an unstated blown resistance lets any reference pass
+     - Links drawn as a separate cell, one pin per link on the read path. The bench ties each pin to an extracted link or to a stated least blown resistance
+     - Not built yet (fuse read path); on ``signoff/pending`` as ``brief:fuse:blown_bit``
+   * - S4
+     - Matching rows pass for a layout that is not common-centroid
+     - A recipe that draws A A B B in place of A B B A is DRC and LVS clean, the corner benches see identical models on both sides, and the kits' mismatch is random per device and ignores position. A linear gradient then becomes a ratio error that nothing measures. In ``design/studies/centroid_gradient.sp`` (tt, 27 C, 43 uA in MN1) a threshold gradient of 0.1 mV/um moves the 1:6 ratio by -0.62% with the units side by side (A B B B B B B) and by under 0.001% in the drawn order (B B B A B B B); at 0.5 mV/um the figures are -3.1% and 0.01%
+     - The GDS is checked for a shared centroid of every matched group and for a dummy at both ends of every row. Ratio and offset rows carry Monte Carlo samples
+     - Built for the ratioed arrays: ``checks/layout_checks.py`` reads each GDS with its recipe marks and fails on a centroid offset or a missing end dummy. The faults ``sequential_placement`` and ``no_end_dummies`` must fail it. The ratio rows run 40 Monte Carlo samples. Mirrors, pairs and capacitor arrays are not built yet and will take the same marks
