@@ -1,0 +1,449 @@
+"""Layout checks of ragcell cells, driven by the marks file written beside each GDS."""
+
+import argparse
+import itertools
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# SKY130 GDS layers
+DIFF = (65, 20)
+TAP = (65, 44)
+NWELL = (64, 20)
+DNWELL = (64, 18)
+PSDM = (94, 20)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA = (68, 44)
+MET2 = (69, 20)
+LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5)}
+
+# Ring contacts come as rows of cuts 0.34 um apart, broken only at the corners;
+# a wider gap than 2 um means cuts were left out and the tap is poorly strapped.
+LICON_GAP = 2.0
+
+# Two 5 nm grid steps: a common-centroid placement gives every group the same
+# centre, and snapping to the grid can move a centre by up to a step each way.
+CENTROID_TOLERANCE = 0.01
+
+
+class Report:
+    def __init__(self):
+        self.passed = 0
+        self.failed = 0
+
+    def add(self, ok, cell, check, message):
+        if ok:
+            self.passed += 1
+        else:
+            self.failed += 1
+        print(f"{'pass' if ok else 'FAIL'} {cell} {check}: {message}", flush=True)
+
+
+# Marks
+
+class Mark:
+    def __init__(self, kind, arguments):
+        self.kind = kind
+        self.arguments = arguments
+
+    @property
+    def label(self):
+        if self.kind == "guard":
+            return "guard ring " + " ".join(f"{value:.3f}" for value in self.arguments)
+        return " ".join([self.kind, *self.arguments])
+
+
+def parse_guard(words):
+    if len(words) != 4:
+        raise ValueError(f"guard needs x0 y0 x1 y1, got {len(words)} value(s)")
+    try:
+        x0, y0, x1, y1 = (float(word) for word in words)
+    except ValueError:
+        raise ValueError(f"guard coordinates {' '.join(words)} are not all numbers") from None
+    if not all(math.isfinite(value) for value in (x0, y0, x1, y1)):
+        raise ValueError(f"guard coordinates {' '.join(words)} are not all finite")
+    if x1 <= x0 or y1 <= y0:
+        raise ValueError(f"guard rectangle {' '.join(words)} is empty or reversed")
+    return [x0, y0, x1, y1]
+
+
+def parse_centroid(words):
+    if len(words) < 2:
+        raise ValueError("centroid needs at least two nets")
+    if len(set(words)) != len(words):
+        raise ValueError(f"centroid names a net twice: {' '.join(words)}")
+    return words
+
+
+def parse_dummies(words):
+    if len(words) != 1:
+        raise ValueError(f"dummies needs exactly one net, got {len(words)}")
+    return words
+
+
+PARSERS = {"guard": parse_guard, "centroid": parse_centroid, "dummies": parse_dummies}
+
+
+def read_marks(path):
+    """Returns the marks and a list of (line number, problem) for lines that did not parse."""
+    marks = []
+    problems = []
+    with open(path, encoding="utf-8", errors="replace") as stream:
+        for number, text in enumerate(stream, 1):
+            words = text.split()
+            if not words or words[0].startswith("#"):
+                continue
+            kind = words[0]
+            if kind not in PARSERS:
+                problems.append((number, f"unknown mark kind '{kind}' in '{text.strip()}'"))
+                continue
+            try:
+                marks.append(Mark(kind, PARSERS[kind](words[1:])))
+            except ValueError as error:
+                problems.append((number, f"cannot parse '{text.strip()}': {error}"))
+    return marks, problems
+
+
+# Layout access
+
+def load_layout(path, cell):
+    """Returns (layout, top cell, problem); problem is None when the layout is usable."""
+    if not path.is_file():
+        return None, None, f"no GDS file {path}"
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except Exception as error:
+        return None, None, f"cannot read {path}: {error}"
+    tops = list(layout.top_cells())
+    if not tops:
+        return None, None, f"{path} has no top cell"
+    if len(tops) > 1:
+        named = [top for top in tops if top.name == cell]
+        if not named:
+            names = " ".join(top.name for top in tops)
+            return None, None, f"{path} has {len(tops)} top cells ({names}) and none is named {cell}"
+        tops = named
+    return layout, tops[0], None
+
+
+def drawn(layout, top, spec):
+    index = layout.find_layer(*spec)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index))
+
+
+def microns(layout, value):
+    return value * layout.dbu
+
+
+def point_text(x, y):
+    return f"({x:.3f}, {y:.3f})"
+
+
+# Guard ring
+
+def hole_encloses(polygon, box):
+    area = db.Region(box)
+    for hole in range(polygon.holes()):
+        inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+        if (area - inside).is_empty():
+            return True
+    return False
+
+
+def check_guard(layout, top, rectangle):
+    box = db.DBox(*rectangle).to_itype(layout.dbu)
+    where = " ".join(f"{value:.3f}" for value in rectangle)
+    tap = (drawn(layout, top, TAP) & drawn(layout, top, PSDM)) - drawn(layout, top, NWELL)
+    tap -= drawn(layout, top, DNWELL)
+    if tap.is_empty():
+        return False, "no guard ring: the cell has no p-tap (tap under psdm) outside n-well and deep n-well"
+
+    rings = [polygon for polygon in tap.merged().each() if hole_encloses(polygon, box)]
+    if not rings:
+        return False, f"no guard ring: no closed ring of p-tap outside n-well encloses {where}"
+
+    # Grow every cut by half the allowed gap: the grown cuts chain into a closed
+    # loop round the rectangle exactly when no two neighbours are further apart.
+    cuts = drawn(layout, top, LICON)
+    half_gap = round(LICON_GAP / 2 / layout.dbu)
+    problems = []
+    for ring in rings:
+        band = db.Region(ring)
+        on_ring = cuts & band
+        if on_ring.is_empty():
+            problems.append("guard ring has no licon cuts")
+            continue
+        covered = on_ring.sized(half_gap, half_gap, 2) & band
+        if any(hole_encloses(polygon, box) for polygon in covered.merged().each()):
+            return True, f"closed p-tap ring outside n-well, licon cuts at most {LICON_GAP:.2f} um apart"
+        problems.append(widest_gap(layout, on_ring, band - covered, half_gap))
+    return False, problems[0]
+
+
+def widest_gap(layout, cuts, bare, half_gap):
+    """Describes the longest stretch of ring left bare, by the cuts on either side of it."""
+    worst = None
+    for piece in bare.merged().each():
+        reach = db.Region(piece).sized(half_gap + 1)
+        border = [polygon.bbox() for polygon in cuts.interacting(reach).each()]
+        for first, second in itertools.combinations(border, 2):
+            dx = max(0, second.left - first.right, first.left - second.right)
+            dy = max(0, second.bottom - first.top, first.bottom - second.top)
+            distance = math.hypot(dx, dy) * layout.dbu
+            if worst is None or distance > worst[0]:
+                worst = (distance, piece.bbox().center())
+    if worst is None:
+        return "guard ring licon cuts do not run all the way round"
+    distance, centre = worst
+    where = point_text(microns(layout, centre.x), microns(layout, centre.y))
+    return (f"guard ring licon cuts are {distance:.3f} um apart near {where}, "
+            f"over the {LICON_GAP:.2f} um allowed")
+
+
+# Device extraction
+
+class Device:
+    def __init__(self, terminals, gate, dbu):
+        self.terminals = terminals
+        self.gate = gate
+        self.area, self.x, self.y = gate_centre(gate, dbu)
+
+
+def gate_centre(region, dbu):
+    """Area and area centroid (um) of a region, by the shoelace formula over every contour."""
+    signed_area = 0.0
+    moment_x = 0.0
+    moment_y = 0.0
+    for polygon in region.merged().each():
+        contours = [list(polygon.each_point_hull())]
+        contours += [list(polygon.each_point_hole(hole)) for hole in range(polygon.holes())]
+        for points in contours:
+            for first, second in zip(points, points[1:] + points[:1]):
+                cross = first.x * second.y - second.x * first.y
+                signed_area += cross
+                moment_x += (first.x + second.x) * cross
+                moment_y += (first.y + second.y) * cross
+    if signed_area == 0:
+        return 0.0, math.nan, math.nan
+    area = signed_area / 2
+    return abs(area) * dbu * dbu, moment_x / (6 * area) * dbu, moment_y / (6 * area) * dbu
+
+
+class Extraction:
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        layers = {}
+        for spec in (DIFF, POLY, LICON, LI, MCON, MET1, VIA, MET2):
+            layers[spec] = l2n.make_layer(layout.layer(*spec), "drawn_%d_%d" % spec)
+        gate = layers[DIFF] & layers[POLY]
+        source_drain = layers[DIFF] - layers[POLY]
+        l2n.register(gate, "gate")
+        l2n.register(source_drain, "source_drain")
+        l2n.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"),
+                            {"SD": source_drain, "G": gate, "P": layers[POLY]})
+
+        # conductor stack
+        stack = [source_drain, layers[LICON], layers[LI], layers[MCON], layers[MET1], layers[VIA], layers[MET2]]
+        for layer in stack + [layers[POLY]]:
+            l2n.connect(layer)
+        for lower, upper in zip(stack, stack[1:]):
+            l2n.connect(lower, upper)
+        l2n.connect(layers[POLY], layers[LICON])
+
+        # net names from labels
+        for metal, label in LABELS.items():
+            text = l2n.make_text_layer(layout.layer(*label), "label_%d_%d" % label)
+            l2n.connect(layers[metal], text)
+
+        l2n.extract_netlist()
+        circuit = l2n.netlist().circuit_by_name(top.name)
+
+        self.names = {}
+        self.net_text = {}
+        gates = {}
+        for net in circuit.each_net():
+            text = net.expanded_name()
+            self.net_text[net.cluster_id] = text
+            for name in (net.name or "").split(","):
+                if name:
+                    self.names.setdefault(name, set()).add(net.cluster_id)
+            for reference in net.each_terminal():
+                device = reference.device()
+                if reference.terminal_id() != device.device_class().terminal_id("G"):
+                    continue
+                shapes = db.Region()
+                for region in l2n.shapes_of_terminal(reference, db.ICplxTrans()).values():
+                    shapes += region
+                gates[device.id()] = shapes
+
+        self.devices = []
+        for device in circuit.each_device():
+            terminals = {}
+            for definition in device.device_class().terminal_definitions():
+                net = device.net_for_terminal(definition.id())
+                terminals[definition.name] = None if net is None else net.cluster_id
+            self.devices.append(Device(terminals, gates.get(device.id(), db.Region()), layout.dbu))
+
+    def on(self, cluster, name):
+        return cluster is not None and cluster in self.names.get(name, ())
+
+    def text(self, cluster):
+        return "unconnected" if cluster is None else self.net_text[cluster]
+
+    def rows(self):
+        """Diffusion polygons holding gates, each with its devices in order along the row."""
+        rows = []
+        for polygon in drawn(self.layout, self.top, DIFF).merged().each():
+            strip = db.Region(polygon)
+            devices = [device for device in self.devices if not (device.gate & strip).is_empty()]
+            if not devices:
+                continue
+            box = polygon.bbox()
+            across = box.width() >= box.height()
+            devices.sort(key=(lambda device: device.x) if across else (lambda device: device.y))
+            rows.append((box, across, devices))
+        return rows
+
+
+# Centroid
+
+def check_centroid(extraction, nets):
+    centres = {}
+    for net in nets:
+        if net not in extraction.names:
+            return False, f"no net is labelled {net}, so it has no devices for the centroid"
+        group = [device for device in extraction.devices
+                 if any(extraction.on(device.terminals.get(name), net) for name in ("S", "D"))]
+        if not group:
+            return False, f"no device has a source or drain on {net}, so it has no centroid"
+        area = sum(device.area for device in group)
+        if area <= 0:
+            return False, f"the gates of the devices on {net} have no area, so no centroid"
+        x = sum(device.area * device.x for device in group) / area
+        y = sum(device.area * device.y for device in group) / area
+        centres[net] = (x, y, len(group))
+
+    worst = max(itertools.combinations(nets, 2),
+                key=lambda pair: math.dist(centres[pair[0]][:2], centres[pair[1]][:2]))
+    distance = math.dist(centres[worst[0]][:2], centres[worst[1]][:2])
+    groups = "; ".join(f"{net} {centres[net][2]} gates at {point_text(*centres[net][:2])}" for net in nets)
+    pair = f"{worst[0]}-{worst[1]}"
+    if distance > CENTROID_TOLERANCE + 1e-9:
+        return False, (f"centroids of {pair} are {distance:.4f} um apart, over the "
+                       f"{CENTROID_TOLERANCE:.3f} um limit; {groups}")
+    return True, f"worst pair {pair} {distance:.4f} um (limit {CENTROID_TOLERANCE:.3f} um); {groups}"
+
+
+# Dummies
+
+def check_dummies(extraction, net):
+    if net not in extraction.names:
+        return False, f"no net is labelled {net}, so no device can be a dummy on it"
+    rows = extraction.rows()
+    if not rows:
+        return False, "no diffusion row holds a gate, so there is no dummy to check"
+    layout = extraction.layout
+    problems = []
+    for box, across, devices in rows:
+        if across:
+            place = f"row y {microns(layout, box.bottom):.3f}-{microns(layout, box.top):.3f}"
+            ends = (("left", devices[0]), ("right", devices[-1]))
+        else:
+            place = f"row x {microns(layout, box.left):.3f}-{microns(layout, box.right):.3f}"
+            ends = (("bottom", devices[0]), ("top", devices[-1]))
+        for side, device in ends:
+            terminals = device.terminals
+            if all(extraction.on(terminals.get(name), net) for name in ("G", "S", "D")):
+                continue
+            nets = ", ".join(f"{name} {extraction.text(terminals.get(name))}" for name in ("G", "S", "D"))
+            problems.append(f"{place}: {side} end device at {point_text(device.x, device.y)} "
+                            f"is not a dummy on {net} ({nets})")
+    if problems:
+        return False, "; ".join(problems)
+    return True, f"{len(rows)} row(s), each with a dummy on {net} at both ends"
+
+
+# Cells
+
+def check_cell(report, cell, gds_path, marks_path):
+    marks = []
+    if not marks_path.is_file():
+        report.add(False, cell, "marks", f"no marks file {marks_path}, so nothing drives the checks")
+    else:
+        try:
+            marks, problems = read_marks(marks_path)
+        except OSError as error:
+            problems = [(0, f"cannot read {marks_path}: {error}")]
+        for number, problem in problems:
+            report.add(False, cell, "marks", f"line {number}: {problem}")
+        if not marks and not problems:
+            report.add(False, cell, "marks", f"{marks_path} holds no checks")
+
+    layout, top, problem = load_layout(gds_path, cell)
+    if problem:
+        report.add(False, cell, "gds", problem)
+
+    extraction = None
+    for mark in marks:
+        if layout is None:
+            report.add(False, cell, mark.label, "not checked: no usable layout")
+            continue
+        try:
+            if mark.kind == "guard":
+                ok, message = check_guard(layout, top, mark.arguments)
+            else:
+                if extraction is None:
+                    extraction = Extraction(layout, top)
+                if mark.kind == "centroid":
+                    ok, message = check_centroid(extraction, mark.arguments)
+                else:
+                    ok, message = check_dummies(extraction, mark.arguments[0])
+        except Exception as error:
+            ok, message = False, f"check stopped: {type(error).__name__}: {error}"
+        report.add(ok, cell, mark.label, message)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Checks ragcell layouts against their marks files.")
+    parser.add_argument("build", nargs="?", type=Path, help="build folder holding gds/ and marks/")
+    parser.add_argument("--gds", type=Path, help="GDS of one cell")
+    parser.add_argument("--marks", type=Path, help="marks file of that cell")
+    options = parser.parse_args()
+    single = options.gds is not None or options.marks is not None
+    if single and (options.gds is None or options.marks is None):
+        parser.error("--gds and --marks go together")
+    if single == (options.build is not None):
+        parser.error("give either a build folder or --gds and --marks")
+
+    report = Report()
+    if single:
+        cells = [(options.gds.stem, options.gds, options.marks)]
+    else:
+        gds_folder = options.build / "gds"
+        marks_folder = options.build / "marks"
+        names = {path.stem for path in gds_folder.glob("*.gds")}
+        names |= {path.stem for path in marks_folder.glob("*.marks")}
+        cells = [(name, gds_folder / f"{name}.gds", marks_folder / f"{name}.marks") for name in sorted(names)]
+        if not cells:
+            report.add(False, str(options.build), "cells", f"no GDS or marks files under {options.build}")
+
+    for cell, gds_path, marks_path in cells:
+        check_cell(report, cell, gds_path, marks_path)
+
+    print(f"layout checks: {report.passed} passed, {report.failed} failed, {len(cells)} cell(s)")
+    return 1 if report.failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,284 @@
+"""Synthetic layouts and marks for tests/layout_checks.test, written like a build folder."""
+
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+DIFF = (65, 20)
+TAP = (65, 44)
+NWELL = (64, 20)
+DNWELL = (64, 18)
+PSDM = (94, 20)
+NSDM = (93, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+
+CUT = 0.17
+CUT_PITCH = 0.34
+TAP_WIDTH = 0.29
+IMPLANT_ENCLOSURE = 0.125
+WELL_ENCLOSURE = 0.18
+
+# guarded rectangle and the inner edge of its ring
+GUARDED = (0.0, 0.0, 10.0, 8.0)
+RING_INNER = (-0.3, -0.3, 10.3, 8.3)
+
+# device rows
+SD = 0.5
+GATE = 0.5
+PITCH = SD + GATE
+ROW_WIDTH = 2.0
+
+
+class Sketch:
+    def __init__(self, name):
+        self.name = name
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.marks = []
+
+    def box(self, spec, x0, y0, x1, y1):
+        self.cell.shapes(self.layout.layer(*spec)).insert(db.DBox(x0, y0, x1, y1))
+
+    def label(self, spec, text, x, y):
+        self.cell.shapes(self.layout.layer(*spec)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def ring(self, spec, inner, width, break_right=None):
+        x0, y0, x1, y1 = inner
+        self.box(spec, x0 - width, y0 - width, x1 + width, y0)
+        self.box(spec, x0 - width, y1, x1 + width, y1 + width)
+        self.box(spec, x0 - width, y0, x0, y1)
+        if break_right is None:
+            self.box(spec, x1, y0, x1 + width, y1)
+        else:
+            self.box(spec, x1, y0, x1 + width, break_right[0])
+            self.box(spec, x1, break_right[1], x1 + width, y1)
+
+    def mark(self, line):
+        self.marks.append(line)
+
+    def write(self, folder, gds=True, marks=True):
+        if gds:
+            self.layout.write(str(folder / "gds" / f"{self.name}.gds"))
+        if marks:
+            lines = [f"# {self.name}: synthetic case from tests/cases/make_layout_cases.py", *self.marks]
+            (folder / "marks" / f"{self.name}.marks").write_text("\n".join(lines) + "\n")
+
+
+# Guard rings
+
+def inset(rectangle, amount):
+    x0, y0, x1, y1 = rectangle
+    return (x0 + amount, y0 + amount, x1 - amount, y1 - amount)
+
+
+def cut_run(sketch, start, stop, across, vertical):
+    """Cuts from start to stop (cut edges land on both), centred on across."""
+    count = max(1, math.floor((stop - start - CUT) / CUT_PITCH) + 1)
+    step = (stop - start - CUT) / (count - 1) if count > 1 else 0.0
+    for index in range(count):
+        low = round(start + index * step, 3)
+        if vertical:
+            sketch.box(LICON, across - CUT / 2, low, across + CUT / 2, low + CUT)
+        else:
+            sketch.box(LICON, low, across - CUT / 2, low + CUT, across + CUT / 2)
+
+
+def tap_ring(sketch, implant=PSDM, well=None, skip_side=None, bottom_gap=None, break_right=None):
+    """Tap ring outside GUARDED with cuts along its middle, stopping short of the corners."""
+    x0, y0, x1, y1 = RING_INNER
+    sketch.ring(TAP, RING_INNER, TAP_WIDTH, break_right)
+    sketch.ring(implant, inset(RING_INNER, IMPLANT_ENCLOSURE), TAP_WIDTH + 2 * IMPLANT_ENCLOSURE)
+    if well is not None:
+        sketch.ring(well, inset(RING_INNER, WELL_ENCLOSURE), TAP_WIDTH + 2 * WELL_ENCLOSURE)
+
+    middle = TAP_WIDTH / 2
+    clear = 0.19
+    if skip_side != "bottom":
+        if bottom_gap is None:
+            cut_run(sketch, x0 + clear, x1 - clear, y0 - middle, vertical=False)
+        else:
+            cut_run(sketch, x0 + clear, 3.0, y0 - middle, vertical=False)
+            cut_run(sketch, 3.0 + bottom_gap, x1 - clear, y0 - middle, vertical=False)
+    if skip_side != "top":
+        cut_run(sketch, x0 + clear, x1 - clear, y1 + middle, vertical=False)
+    if skip_side != "left":
+        cut_run(sketch, y0, y1, x0 - middle, vertical=True)
+    if skip_side != "right":
+        if break_right is None:
+            cut_run(sketch, y0, y1, x1 + middle, vertical=True)
+        else:
+            cut_run(sketch, y0, break_right[0] - 0.06, x1 + middle, vertical=True)
+            cut_run(sketch, break_right[1] + 0.06, y1, x1 + middle, vertical=True)
+
+
+def guard_case(name, with_ring=True, **ring):
+    sketch = Sketch(name)
+    sketch.box(DIFF, 2.0, 2.0, 8.0, 6.0)
+    if with_ring:
+        tap_ring(sketch, **ring)
+    sketch.mark("guard " + " ".join(f"{value:.3f}" for value in GUARDED))
+    return sketch
+
+
+# Device rows
+
+def mos_row(sketch, y, units, source="A", gate="G", left_dummy=True, right_dummy=True, shifts=None):
+    """One diffusion row of two-finger units (source, gate, drain, gate, source).
+
+    units lists the drain net of each unit; shifts maps a drain net to an x offset
+    given to the gates and drain columns of its units. Buses run below the row,
+    the gate bus above it, and dummy gates tie to their outer source column on li.
+    """
+    shifts = shifts or {}
+    columns = [(source, 0.0)]
+    gates = []
+    if left_dummy:
+        columns.append((source, 0.0))
+        gates.append(("dummy", 0.0))
+    for drain in units:
+        shift = shifts.get(drain, 0.0)
+        gates += [(gate, shift), (gate, shift)]
+        columns += [(drain, shift), (source, 0.0)]
+    if right_dummy:
+        gates.append(("dummy", 0.0))
+        columns.append((source, 0.0))
+
+    length = len(gates) * PITCH + SD
+    top = y + ROW_WIDTH
+    sketch.box(DIFF, 0.0, y, length, top)
+
+    bus_nets = [source] + sorted(set(units))
+    bus_y = {}
+    for index, net in enumerate(bus_nets):
+        bus_top = y - 0.6 - index * 0.6
+        sketch.box(MET2, -0.5, bus_top - 0.3, length + 0.5, bus_top)
+        sketch.label(MET2_LABEL, net, -0.35, bus_top - 0.15)
+        bus_y[net] = bus_top - 0.15
+    gate_bus = top + 1.2
+    sketch.box(MET2, -0.5, gate_bus - 0.15, length + 0.5, gate_bus + 0.15)
+    sketch.label(MET2_LABEL, gate, -0.35, gate_bus)
+
+    # source and drain columns
+    middle = y + ROW_WIDTH / 2
+    for index, (net, shift) in enumerate(columns):
+        centre = index * PITCH + SD / 2 + shift
+        sketch.box(LICON, centre - CUT / 2, middle - CUT / 2, centre + CUT / 2, middle + CUT / 2)
+        sketch.box(LI, centre - 0.085, middle - 0.165, centre + 0.085, middle + 0.165)
+        sketch.box(MCON, centre - CUT / 2, middle - CUT / 2, centre + CUT / 2, middle + CUT / 2)
+        sketch.box(MET1, centre - 0.15, bus_y[net] - 0.15, centre + 0.15, middle + 0.2)
+        sketch.box(VIA, centre - 0.075, bus_y[net] - 0.075, centre + 0.075, bus_y[net] + 0.075)
+
+    # gates with a contact pad above the row
+    pad = top + 0.35
+    for index, (net, shift) in enumerate(gates):
+        left = index * PITCH + SD + shift
+        centre = left + GATE / 2
+        sketch.box(POLY, left, y - 0.2, left + GATE, pad + 0.15)
+        sketch.box(LICON, centre - CUT / 2, pad - CUT / 2, centre + CUT / 2, pad + CUT / 2)
+        sketch.box(LI, left, pad - 0.085, left + GATE, pad + 0.085)
+        if net == "dummy":
+            outer = 0 if index == 0 else len(columns) - 1
+            column = outer * PITCH + SD / 2
+            sketch.box(LI, column - 0.085, middle, column + 0.085, pad + 0.085)
+            sketch.box(LI, min(column - 0.085, left), pad - 0.085, max(column + 0.085, left + GATE), pad + 0.085)
+        else:
+            sketch.box(MCON, centre - CUT / 2, pad - CUT / 2, centre + CUT / 2, pad + CUT / 2)
+            sketch.box(MET1, centre - 0.15, pad - 0.15, centre + 0.15, gate_bus + 0.15)
+            sketch.box(VIA, centre - 0.075, gate_bus - 0.075, centre + 0.075, gate_bus + 0.075)
+
+
+def row_case(name, units, marks, **row):
+    sketch = Sketch(name)
+    mos_row(sketch, 0.0, units, **row)
+    for line in marks:
+        sketch.mark(line)
+    return sketch
+
+
+# Cases
+
+def write_cases(folder):
+    for sub in ("gds", "marks"):
+        (folder / sub).mkdir(parents=True, exist_ok=True)
+    guard = "guard " + " ".join(f"{value:.3f}" for value in GUARDED)
+
+    # guard ring
+    guard_case("guard_ring").write(folder)
+    guard_case("guard_removed", with_ring=False).write(folder)
+    guard_case("guard_open", break_right=(3.5, 4.0)).write(folder)
+    guard_case("guard_side_bare", skip_side="top").write(folder)
+    guard_case("guard_gap_over", bottom_gap=2.01).write(folder)
+    guard_case("guard_gap_under", bottom_gap=1.99).write(folder)
+    guard_case("guard_ntap", implant=NSDM, well=NWELL).write(folder)
+    guard_case("guard_ptap_in_nwell", well=NWELL).write(folder)
+    guard_case("guard_nplus_tap", implant=NSDM).write(folder)
+    body_tie = guard_case("guard_body_tie")
+    body_tie.box(DNWELL, -1.5, -1.5, 11.5, 9.5)
+    body_tie.write(folder)
+    small = guard_case("guard_too_small")
+    small.marks = ["guard 0.000 0.000 10.500 8.000"]
+    small.write(folder)
+
+    # files and marks
+    guard_case("missing_gds").write(folder, gds=False)
+    guard_case("missing_marks").write(folder, marks=False)
+    garbage = guard_case("garbage_gds")
+    garbage.write(folder)
+    (folder / "gds" / "garbage_gds.gds").write_bytes(bytes((index * 37 + 11) % 256 for index in range(512)))
+    empty = Sketch("no_top_cell")
+    empty.mark(guard)
+    empty.write(folder, gds=False)
+    db.Layout().write(str(folder / "gds" / "no_top_cell.gds"))
+    garbled = guard_case("garbled_marks")
+    garbled.marks = ["guard 0 0 ten 8", "centroid D1", "dummies"]
+    garbled.write(folder)
+    unknown = guard_case("unknown_kind")
+    unknown.mark("symmetry D1 D2")
+    unknown.write(folder)
+    nothing = guard_case("no_checks")
+    nothing.marks = []
+    nothing.write(folder)
+
+    # centroid
+    row_case("centroid_abba", ["D1", "D2", "D2", "D1"], ["centroid D1 D2"]).write(folder)
+    row_case("centroid_aabb", ["D1", "D1", "D2", "D2"], ["centroid D1 D2"]).write(folder)
+    row_case("centroid_over", ["D1", "D2", "D2", "D1"], ["centroid D1 D2"], shifts={"D2": 0.011}).write(folder)
+    row_case("centroid_under", ["D1", "D2", "D2", "D1"], ["centroid D1 D2"], shifts={"D2": 0.009}).write(folder)
+
+    # Each displaced group sits 0.008 um from the still one, inside the limit;
+    # only the two displaced groups, 0.016 um apart, are over it.
+    three = ["D1", "D2", "D3", "D3", "D2", "D1"]
+    row_case("centroid_three_d2_d3", three, ["centroid D1 D2 D3", "centroid D2 D1 D3", "centroid D3 D2 D1"],
+             shifts={"D2": 0.008, "D3": -0.008}).write(folder)
+    row_case("centroid_three_d1_d3", three, ["centroid D2 D1 D3", "centroid D1 D2 D3", "centroid D3 D1 D2"],
+             shifts={"D1": 0.008, "D3": -0.008}).write(folder)
+
+    lonely = row_case("centroid_no_devices", ["D1", "D2", "D2", "D1"], ["centroid D1 D2 D3", "centroid D1 D9"])
+    lonely.box(MET2, -0.5, 4.0, 5.0, 4.3)
+    lonely.label(MET2_LABEL, "D3", -0.35, 4.15)
+    lonely.write(folder)
+
+    # dummies
+    row_case("dummies_both", ["D1", "D2", "D2", "D1"], ["dummies A"]).write(folder)
+    row_case("dummies_no_right", ["D1", "D2", "D2", "D1"], ["dummies A"], right_dummy=False).write(folder)
+    row_case("dummies_no_left", ["D1", "D2", "D2", "D1"], ["dummies A"], left_dummy=False).write(folder)
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: make_layout_cases.py FOLDER")
+    write_cases(Path(sys.argv[1]))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,263 @@
+# checks/layout_checks.py against synthetic layouts and the built cells
+
+package require tcltest
+namespace import ::tcltest::*
+
+namespace eval ::layout_checks {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    variable check [file join $root checks layout_checks.py]
+    variable generator [file join $root tests cases make_layout_cases.py]
+    variable temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    variable scratch [file join $temporary layout_checks.[pid]]
+    variable built [file join $root build sky130]
+
+    # Runs a script; returns its exit status and everything it printed.
+    proc run {script args} {
+        variable python
+        set status 0
+        if {[catch {exec $python $script {*}$args 2>@1} output options]} {
+            set code [dict get $options -errorcode]
+            set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "error: $output"}]
+        }
+        return [list $status $output]
+    }
+
+    # The cases are made and checked once, as one build folder; each test
+    # then looks at the lines of its own case.
+    proc folder_run {} {
+        variable folder_result
+        variable generator
+        variable check
+        variable scratch
+        if {![info exists folder_result]} {
+            file delete -force $scratch
+            lassign [run $generator $scratch] status output
+            if {$status != 0} { error "make_layout_cases.py failed ($status): $output" }
+            set folder_result [run $check $scratch]
+        }
+        return $folder_result
+    }
+
+    proc lines {cell {label ""}} {
+        set found {}
+        foreach line [split [lindex [folder_run] 1] \n] {
+            if {[string match "pass $cell $label*" $line] || [string match "FAIL $cell $label*" $line]} {
+                lappend found $line
+            }
+        }
+        if {![llength $found]} { return "no line for $cell $label" }
+        return [join $found \n]
+    }
+
+    # guard ring
+
+    test layout_checks-guard-1 {a closed p-tap ring with cuts all round passes} -body {
+        lines guard_ring
+    } -match glob -result {pass guard_ring guard ring 0.000 0.000 10.000 8.000: closed p-tap ring*}
+
+    test layout_checks-guard-2 {no ring fails} -body {
+        lines guard_removed
+    } -match glob -result {FAIL guard_removed guard ring *: no guard ring: *}
+
+    test layout_checks-guard-3 {a ring broken on one side fails} -body {
+        lines guard_open
+    } -match glob -result {FAIL guard_open guard ring *: no guard ring: no closed ring of p-tap *}
+
+    test layout_checks-guard-4 {a ring with no cuts along one side fails} -body {
+        lines guard_side_bare
+    } -match glob -result {FAIL guard_side_bare guard ring *: guard ring licon cuts are 10.* um apart*}
+
+    test layout_checks-guard-5 {cuts 2.01 um apart fail} -body {
+        lines guard_gap_over
+    } -match glob -result {FAIL guard_gap_over guard ring *: guard ring licon cuts are 2.010 um apart*}
+
+    test layout_checks-guard-6 {cuts 1.99 um apart pass} -body {
+        lines guard_gap_under
+    } -match glob -result {pass guard_gap_under guard ring *}
+
+    test layout_checks-guard-7 {an n-tap ring in n-well is no guard ring} -body {
+        lines guard_ntap
+    } -match glob -result {FAIL guard_ntap guard ring *: no guard ring: *}
+
+    test layout_checks-guard-8 {a p-tap ring under n-well is no guard ring} -body {
+        lines guard_ptap_in_nwell
+    } -match glob -result {FAIL guard_ptap_in_nwell guard ring *: no guard ring: *}
+
+    test layout_checks-guard-9 {a tap ring under nsdm, outside n-well, is no guard ring} -body {
+        lines guard_nplus_tap
+    } -match glob -result {FAIL guard_nplus_tap guard ring *: no guard ring: *}
+
+    test layout_checks-guard-10 {a p-tap ring in deep n-well (a body tie) is no guard ring} -body {
+        lines guard_body_tie
+    } -match glob -result {FAIL guard_body_tie guard ring *: no guard ring: *}
+
+    test layout_checks-guard-11 {a ring that cuts into the marked rectangle fails} -body {
+        lines guard_too_small
+    } -match glob -result {FAIL guard_too_small guard ring 0.000 0.000 10.500 8.000: no guard ring: *}
+
+    # files and marks
+
+    test layout_checks-files-1 {a marks file without its GDS fails, and so does its check} -body {
+        lines missing_gds
+    } -match glob -result "FAIL missing_gds gds: no GDS file *\nFAIL missing_gds guard ring *: not checked*"
+
+    test layout_checks-files-2 {a GDS of garbage bytes fails} -body {
+        lines garbage_gds
+    } -match glob -result "FAIL garbage_gds gds: cannot read *\nFAIL garbage_gds guard ring *: not checked*"
+
+    test layout_checks-files-3 {a GDS with no top cell fails} -body {
+        lines no_top_cell
+    } -match glob -result "FAIL no_top_cell gds: * has no top cell\nFAIL no_top_cell guard ring *: not checked*"
+
+    test layout_checks-files-4 {a GDS without its marks file fails} -body {
+        lines missing_marks
+    } -match glob -result {FAIL missing_marks marks: no marks file *}
+
+    test layout_checks-files-5 {every garbled marks line fails} -body {
+        lines garbled_marks
+    } -match glob -result [join {
+        {FAIL garbled_marks marks: line 2: cannot parse 'guard 0 0 ten 8'*}
+        {FAIL garbled_marks marks: line 3: cannot parse 'centroid D1'*}
+        {FAIL garbled_marks marks: line 4: cannot parse 'dummies'*}
+    } \n]
+
+    test layout_checks-files-6 {an unknown mark kind fails beside the marks that run} -body {
+        lines unknown_kind
+    } -match glob -result "FAIL unknown_kind marks: line 3: unknown mark kind 'symmetry'*\npass unknown_kind guard ring *"
+
+    test layout_checks-files-7 {a marks file with no marks fails} -body {
+        lines no_checks
+    } -match glob -result {FAIL no_checks marks: * holds no checks}
+
+    # centroid
+
+    test layout_checks-centroid-1 {ABBA passes} -body {
+        lines centroid_abba
+    } -match glob -result {pass centroid_abba centroid D1 D2: worst pair D1-D2 0.0000 um*}
+
+    test layout_checks-centroid-2 {AABB fails} -body {
+        lines centroid_aabb
+    } -match glob -result {FAIL centroid_aabb centroid D1 D2: centroids of D1-D2 are 4.0000 um apart*}
+
+    test layout_checks-centroid-3 {0.011 um apart fails} -body {
+        lines centroid_over
+    } -match glob -result {FAIL centroid_over centroid D1 D2: centroids of D1-D2 are 0.0110 um apart*}
+
+    test layout_checks-centroid-4 {0.009 um apart passes} -body {
+        lines centroid_under
+    } -match glob -result {pass centroid_under centroid D1 D2: worst pair D1-D2 0.0090 um*}
+
+    # D2 and D3 each sit 0.008 um from D1 but 0.016 um from each other
+    foreach {index nets pair} {
+        5 {D1 D2 D3} D2-D3
+        6 {D2 D1 D3} D2-D3
+        7 {D3 D2 D1} D3-D2
+    } {
+        test layout_checks-centroid-$index "the worst pair is found when D2, D3 move, listed $nets" -body {
+            lines centroid_three_d2_d3 "centroid $nets:"
+        } -match glob -result "FAIL centroid_three_d2_d3 centroid $nets: centroids of $pair are 0.0160 um apart*"
+    }
+
+    # the same with D1 and D3 displaced
+    foreach {index nets pair} {
+        8 {D2 D1 D3} D1-D3
+        9 {D1 D2 D3} D1-D3
+        10 {D3 D1 D2} D3-D1
+    } {
+        test layout_checks-centroid-$index "the worst pair is found when D1, D3 move, listed $nets" -body {
+            lines centroid_three_d1_d3 "centroid $nets:"
+        } -match glob -result "FAIL centroid_three_d1_d3 centroid $nets: centroids of $pair are 0.0160 um apart*"
+    }
+
+    test layout_checks-centroid-11 {a labelled net with no devices fails} -body {
+        lines centroid_no_devices "centroid D1 D2 D3"
+    } -match glob -result {FAIL centroid_no_devices centroid D1 D2 D3: no device has a source or drain on D3*}
+
+    test layout_checks-centroid-12 {a net with no label fails} -body {
+        lines centroid_no_devices "centroid D1 D9"
+    } -match glob -result {FAIL centroid_no_devices centroid D1 D9: no net is labelled D9*}
+
+    # dummies
+
+    test layout_checks-dummies-1 {a row with a dummy at each end passes} -body {
+        lines dummies_both
+    } -match glob -result {pass dummies_both dummies A: 1 row(s), each with a dummy on A at both ends}
+
+    test layout_checks-dummies-2 {a row without its right dummy fails} -body {
+        lines dummies_no_right
+    } -match glob -result {FAIL dummies_no_right dummies A: row * right end device * is not a dummy on A*}
+
+    test layout_checks-dummies-3 {a row without its left dummy fails} -body {
+        lines dummies_no_left
+    } -match glob -result {FAIL dummies_no_left dummies A: row * left end device * is not a dummy on A*}
+
+    # command line
+
+    test layout_checks-command-1 {a folder with failures exits 1 after a closing count} -body {
+        lassign [folder_run] status output
+        list $status [regexp -line {^layout checks: \d+ passed, [1-9]\d* failed, \d+ cell\(s\)$} $output]
+    } -result {1 1}
+
+    test layout_checks-command-2 {one passing cell by --gds and --marks exits 0} -body {
+        folder_run
+        lassign [run $check --gds [file join $scratch gds guard_ring.gds] \
+                     --marks [file join $scratch marks guard_ring.marks]] status output
+        list $status [llength [regexp -all -inline -line {^pass guard_ring } $output]] \
+            [regexp -line {^layout checks: 1 passed, 0 failed} $output]
+    } -result {0 1 1}
+
+    test layout_checks-command-3 {one failing cell by --gds and --marks exits 1} -body {
+        folder_run
+        lassign [run $check --gds [file join $scratch gds centroid_aabb.gds] \
+                     --marks [file join $scratch marks centroid_aabb.marks]] status output
+        list $status [regexp -line {^FAIL centroid_aabb centroid } $output]
+    } -result {1 1}
+
+    test layout_checks-command-4 {a missing GDS given by --gds exits 1} -body {
+        folder_run
+        lassign [run $check --gds [file join $scratch gds nothing.gds] \
+                     --marks [file join $scratch marks guard_ring.marks]] status output
+        list $status [regexp -line {^FAIL nothing gds: no GDS file } $output]
+    } -result {1 1}
+
+    test layout_checks-command-5 {--gds without --marks is a usage error} -body {
+        lassign [run $check --gds [file join $scratch gds guard_ring.gds]] status output
+        list $status [string match *usage* $output]
+    } -result {2 1}
+
+    test layout_checks-command-6 {a folder with no cells fails} -setup {
+        set empty [file join $scratch empty]
+        file mkdir $empty
+    } -body {
+        lassign [run $check $empty] status output
+        list $status [regexp -line {^FAIL .* no GDS or marks files } $output]
+    } -result {1 1}
+
+    # built cells
+
+    testConstraint builtCells [file isdirectory [file join $built gds]]
+    if {![testConstraint builtCells]} {
+        puts "layout_checks.test: [file join $built gds] is absent, so the built cells are not\
+              checked (make cells builds them)"
+    }
+
+    test layout_checks-built-1 {every built cell passes guard ring, centroid and dummies} -constraints {
+        builtCells
+    } -body {
+        lassign [run $check $built] status output
+        set missing {}
+        foreach gds [lsort [glob -nocomplain -directory [file join $built gds] *.gds]] {
+            set cell [file rootname [file tail $gds]]
+            foreach label {"guard ring" centroid dummies} {
+                if {![regexp -line "^pass $cell $label" $output]} { lappend missing "$cell $label" }
+            }
+        }
+        list $status [regexp -all -line {^FAIL } $output] $missing
+    } -result {0 0 {}}
+
+    file delete -force $scratch
+    unset -nocomplain folder_result
+}
+
+cleanupTests

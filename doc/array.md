@@ -1,0 +1,29 @@
+# Ratioed device array
+
+`ragcell::array` draws the devices of a ratio list, such as MN1:MN2 = 1:6 of the converter's DC path, as equal units that share one gate and one source. Each unit is an even number of fingers (two by default) in the order source, gate, drain, gate, source, so that neighbouring units share a source column and no two devices share a drain. Every row is one diffusion strip with a dummy finger at each end; a dummy's gate, source and drain are all on the source net, tied locally on local interconnect.
+
+## Placement
+
+The units are placed point-symmetrically about the middle of the array, so every device has its centroid at the same point and a linear gradient in any direction cancels to first order. A device with an odd number of units takes the centre position, which needs an odd total; the first device of the list takes the innermost pair of positions, and the remaining pairs are dealt out in proportion so that each device is spread over the array.
+
+| Ratio | Rows | Placement |
+|---|---|---|
+| 1 6 | 1 | B B B A B B B |
+| 2 2 | 1 | B A A B |
+| 2 2 | 2 | A B / B A |
+| 2 6 | 1 | B B B A A B B B |
+| 4 4 | 1 | B A B A A B A B |
+
+A ratio that cannot share a centroid, for example 1:3 in one row (two devices with an odd count), is refused. We draw 1:3 as 2:6.
+
+## Routing
+
+Drain and source columns are contacted over their full width and carry metal1 down across every metal2 bus below the row, whatever bus they connect to, so that all columns see the same overlap with the buses. The gate bus is metal2 above the row. With more than one row, metal1 straps on the left join the buses of the same net. Pins are on metal2 at the right end of each bus (G, D1, D2, A) and on the ring metal1 (NW, and VSS from `ragcell::guard`).
+
+## Isolation
+
+The devices sit in a p-well isolated by deep n-well. A p-tap ring inside the well carries the body tie and joins the A buses through via1, and an n-well ring over the deep n-well's edge holds an n-tap ring on the NW pin. Outside, `ragcell::guard` draws the substrate ring on VSS. The spacings come from the kit table: 0.38 um from diffusion to the body ring, 0.2 um from that ring to the n-well (the n-tap must stay 0.76 um from any p-tap), 1.03 um of n-well inside the deep n-well's edge and 0.4 um outside it.
+
+## Checks
+
+Besides signoff's DRC, LVS and extraction, `checks/layout_checks.py` reads each GDS with the marks that the recipe writes (`build/KIT/marks/CELL.marks`) and confirms the guard ring, the shared centroid of the drain groups, and the end dummies of every row.
