@@ -2,10 +2,10 @@
 
 # name           array parameters
 set arrays {
-    mn_array_1_6   {-w 10 -l 1 -ratio {1 6}}
-    mn_array_2_2   {-w 10 -l 1 -ratio {2 2}}
-    mn_array_2_2r2 {-w 10 -l 1 -ratio {2 2} -rows 2}
-    mn_array_2_6   {-w 5 -l 0.5 -ratio {2 6}}
+    mn_array_1_6   {-w 20 -l 2 -ratio {1 6}}
+    mn_array_2_2   {-w 10 -l 2 -ratio {2 2}}
+    mn_array_2_2r2 {-w 10 -l 2 -ratio {2 2} -rows 2}
+    mn_array_2_6   {-w 5 -l 2 -ratio {2 6}}
 }
 
 foreach {cell parameters} $arrays {

@@ -18,7 +18,7 @@ lassign [magic_run [file join $root tests cases magic_params.tcl]] code output
 set cases [dict create]
 foreach line [split $output \n] {
     if {[regexp {^CASE (\S+) (.*)$} $line - name rest]} { dict set cases $name $rest }
-    if {[regexp {^(HOST|GOOD) (.*)$} $line - name rest]} { dict append cases $name "$rest " }
+    if {[regexp {^(HOST|GOOD|SMALL) (.*)$} $line - name rest]} { dict append cases $name "$rest " }
 }
 
 proc case {name} {
@@ -50,6 +50,10 @@ test magic-host {failed guard calls left the host cell empty} -body {
 test magic-good {a good array and ring draw clean with all pins} -body {
     string trim [case GOOD]
 } -result {drc=0 painted=1 ports={A D1 D2 G NW VSS}}
+
+test magic-small {a minimum-size array (0.42/0.5 fingers) draws clean} -body {
+    string trim [case SMALL]
+} -result {drc=0 painted=1}
 
 test magic-build-nokit {the recipe runner refuses an unknown kit and writes no cell} -body {
     set out [file join [tcltest::temporaryDirectory] build_nokit]

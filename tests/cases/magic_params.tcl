@@ -45,4 +45,11 @@ for {set label [port first]} {$label != -1} {set label [port $label next]} {
     lappend ports [port $label name]
 }
 puts "GOOD ports={[lsort $ports]}"
+attempt minimum_length {set small [ragcell::array $kit -name small -w 0.84 -l 0.5 -ratio {2 6}]}
+load small -silent
+ragcell::guard $kit -around [dict get $small bbox]
+select top cell
+drc check
+drc catchup
+puts "SMALL drc=[drc listall count total] painted=[painted small]"
 quit -noprompt

@@ -1,0 +1,13 @@
+* mn_array_2_2 alone, so a deck for mn_array_1_6 finds no cell
+.subckt mn_array_2_2 G D1 D2 A NW VSS
+XM1_1 D1 G A A sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
+XM1_2 D1 G A A sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
+XM1_3 D1 G A A sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
+XM1_4 D1 G A A sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
+XM2_1 D2 G A A sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
+XM2_2 D2 G A A sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
+XM2_3 D2 G A A sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
+XM2_4 D2 G A A sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
+XDUMMY1 A A A A sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
+XDUMMY2 A A A A sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
+.ends mn_array_2_2

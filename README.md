@@ -13,10 +13,12 @@ The SKY130 recipe (`cells/sky130.tcl`) makes these cells from the same parameter
 
 | Cell | Devices | Unit | Placement |
 |---|---|---|---|
-| `mn_array_1_6` | MN1:MN2 = 1:6, the converter's DC path | 10/1 um nfet_g5v0d10v5, two fingers | B B B A B B B |
-| `mn_array_2_2` | 1:1, four units | 10/1 um | B A A B |
-| `mn_array_2_2r2` | 1:1, cross-coupled in two rows | 10/1 um | A B / B A |
-| `mn_array_2_6` | 1:3 | 5/0.5 um | B B B A A B B B |
+| `mn_array_1_6` | MN1:MN2 = 1:6, the converter's DC path | 20/2 um nfet_g5v0d10v5, two fingers | B B B A B B B |
+| `mn_array_2_2` | 1:1, four units | 10/2 um | B A A B |
+| `mn_array_2_2r2` | 1:1, cross-coupled in two rows | 10/2 um | A B / B A |
+| `mn_array_2_6` | 1:3 | 5/2 um | B B B A A B B B |
+
+The plan's 10/1 unit missed the 5% ratio limit in the Monte Carlo; `doc/ratio.md` gives the figures and why the unit is 20/2.
 
 Every array cell has these pins:
 
