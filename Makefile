@@ -38,7 +38,7 @@ signoff-all: cells layout-checks
 	    signoff run $$config || status=1; \
 	done; exit $$status
 
-check: test signoff-all
+check: cells test signoff-all
 
 clean:
 	rm -rf build

@@ -340,43 +340,6 @@ proc ragcell::array {kit args} {
                 placement $placement]
 }
 
-# Tap ring whose tap diffusion has inner edge rect: contacts along its middle,
-# local interconnect and metal1 over them. Returns the outer edge of the tap.
-proc ragcell::tap_ring {kit tap_role cont_role inner} {
-    set tap_w [rule $kit tap_width]
-    set cont [rule $kit cont_size]
-    set li_enc [rule $kit li_cont_enc]
-    set m1_enc [rule $kit m1_mcon_enc]
-    paint_ring $kit $tap_role $inner $tap_w
-    set cont_inner [grow $inner [expr {($tap_w - $cont) / 2.0}]]
-    paint_ring $kit li [grow $cont_inner -$li_enc] [expr {$cont + 2 * $li_enc}]
-    # contacts stop short of the corners, where the tap could not enclose them
-    lassign $inner x0 y0 x1 y1
-    lassign [ring_sides $cont_inner $cont] bottom top left right
-    set clear [rule $kit mcon_space]
-    foreach side [list $bottom $top] {
-        lassign $side - sy0 - sy1
-        set segment [list [expr {$x0 + $clear}] $sy0 [expr {$x1 - $clear}] $sy1]
-        paint $kit $cont_role $segment
-        paint $kit mcon $segment
-    }
-    foreach side [list $left $right] {
-        lassign $side sx0 - sx1 -
-        paint $kit $cont_role [list $sx0 $y0 $sx1 $y1]
-        paint $kit mcon [list $sx0 $y0 $sx1 $y1]
-    }
-    paint_ring $kit m1 [grow $cont_inner -$m1_enc] [expr {$cont + 2 * $m1_enc}]
-    return [grow $inner $tap_w]
-}
-
-proc ragcell::cell_bbox_um {kit} {
-    select top cell
-    set values [box values]
-    set unit [cif scale out]
-    select clear
-    lmap value $values {snap $kit [expr {$value * $unit}]}
-}
-
 # Netlist lines of the same array, from the same parameters.
 proc ragcell::array_netlist {kit args} {
     set plan [array_plan $kit $args]

@@ -150,24 +150,12 @@ proc ragcell::paint_type {kit type rect} {
     magic::paint $type
 }
 
-proc ragcell::erase {kit role rect} {
-    box_um $kit $rect
-    magic::erase [layer $kit $role]
-}
-
 # Rectangle helpers: {x0 y0 x1 y1}
 
 proc ragcell::grow {rect by {by_y ""}} {
     if {$by_y eq ""} { set by_y $by }
     lassign $rect x0 y0 x1 y1
     list [expr {$x0 - $by}] [expr {$y0 - $by_y}] [expr {$x1 + $by}] [expr {$y1 + $by_y}]
-}
-
-proc ragcell::union {a b} {
-    lassign $a ax0 ay0 ax1 ay1
-    lassign $b bx0 by0 bx1 by1
-    list [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] \
-         [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]
 }
 
 # Four sides of a ring of the given width whose inner edge is rect.
@@ -187,16 +175,9 @@ proc ragcell::paint_ring {kit role rect width} {
     }
 }
 
-# Contacts. Magic draws a contact type as the area of its cuts and makes the
-# cut array itself, so a contact is painted over the cut region only.
-
-# Metal1 over a local-interconnect area, with mcon cuts in it.
-proc ragcell::li_to_m1 {kit rect} {
-    set enclosure [rule $kit m1_mcon_enc]
-    paint $kit li $rect
-    paint $kit mcon $rect
-    paint $kit m1 [grow $rect $enclosure]
-}
+# Contacts. Magic draws a contact type over an area and makes the cut array in
+# it at GDS output. A licon or mcon area is the cut region itself; a via1 area
+# is the cut with its enclosure, 0.26 um across at the least.
 
 # Via1 with its metal1 and metal2 enclosures.
 proc ragcell::via1 {kit rect} {
@@ -225,6 +206,43 @@ proc ragcell::new_cell {name} {
     }
     load $name -silent
     return $name
+}
+
+# Tap ring whose tap diffusion has inner edge rect: contacts along its middle,
+# local interconnect and metal1 over them. Returns the outer edge of the tap.
+proc ragcell::tap_ring {kit tap_role cont_role inner} {
+    set tap_w [rule $kit tap_width]
+    set cont [rule $kit cont_size]
+    set li_enc [rule $kit li_cont_enc]
+    set m1_enc [rule $kit m1_mcon_enc]
+    paint_ring $kit $tap_role $inner $tap_w
+    set cont_inner [grow $inner [expr {($tap_w - $cont) / 2.0}]]
+    paint_ring $kit li [grow $cont_inner -$li_enc] [expr {$cont + 2 * $li_enc}]
+    # contacts stop short of the corners, where the tap could not enclose them
+    lassign $inner x0 y0 x1 y1
+    lassign [ring_sides $cont_inner $cont] bottom top left right
+    set clear [rule $kit mcon_space]
+    foreach side [list $bottom $top] {
+        lassign $side - sy0 - sy1
+        set segment [list [expr {$x0 + $clear}] $sy0 [expr {$x1 - $clear}] $sy1]
+        paint $kit $cont_role $segment
+        paint $kit mcon $segment
+    }
+    foreach side [list $left $right] {
+        lassign $side sx0 - sx1 -
+        paint $kit $cont_role [list $sx0 $y0 $sx1 $y1]
+        paint $kit mcon [list $sx0 $y0 $sx1 $y1]
+    }
+    paint_ring $kit m1 [grow $cont_inner -$m1_enc] [expr {$cont + 2 * $m1_enc}]
+    return [grow $inner $tap_w]
+}
+
+proc ragcell::cell_bbox_um {kit} {
+    select top cell
+    set values [box values]
+    set unit [cif scale out]
+    select clear
+    lmap value $values {snap $kit [expr {$value * $unit}]}
 }
 
 package provide ragcell $ragcell::version

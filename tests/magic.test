@@ -18,7 +18,7 @@ lassign [magic_run [file join $root tests cases magic_params.tcl]] code output
 set cases [dict create]
 foreach line [split $output \n] {
     if {[regexp {^CASE (\S+) (.*)$} $line - name rest]} { dict set cases $name $rest }
-    if {[regexp {^(HOST|GOOD|SMALL) (.*)$} $line - name rest]} { dict append cases $name "$rest " }
+    if {[regexp {^(HOST|GOOD|SMALL|NTAP) (.*)$} $line - name rest]} { dict append cases $name "$rest " }
 }
 
 proc case {name} {
@@ -53,6 +53,10 @@ test magic-good {a good array and ring draw clean with all pins} -body {
 
 test magic-small {a minimum-size array (0.42/0.5 fingers) draws clean} -body {
     string trim [case SMALL]
+} -result {drc=0 painted=1}
+
+test magic-ntap {an n-tap guard ring in its own n-well draws clean} -body {
+    string trim [case NTAP]
 } -result {drc=0 painted=1}
 
 test magic-build-nokit {the recipe runner refuses an unknown kit and writes no cell} -body {

@@ -241,4 +241,26 @@ test guard-8 {a corner that is not a number} -body {
     guard_error -around {0 0 10 x}
 } -match glob -result {*-around must be a number, got 'x'*}
 
+# grid and rectangles
+
+test grid-1 {snapping rounds to the 5 nm grid} -body {
+    list [ragcell::snap $kit 0.0024] [ragcell::snap $kit 0.0026] [ragcell::snap $kit -0.0026] [ragcell::snap $kit 1.2]
+} -result {0.0 0.005 -0.005 1.2}
+
+test grid-2 {snapping up never rounds down} -body {
+    list [ragcell::snap_up $kit 0.2501] [ragcell::snap_up $kit 0.25] [ragcell::snap_up $kit 0.2549]
+} -result {0.255 0.25 0.255}
+
+test grid-3 {on-grid test just off and on the grid} -body {
+    list [ragcell::on_grid $kit 0.5] [ragcell::on_grid $kit 0.5025] [ragcell::on_grid $kit 2.5] [ragcell::on_grid $kit 0.001]
+} -result {1 0 1 0}
+
+test rect-1 {a ring's four sides touch its inner edge} -body {
+    ragcell::ring_sides {0 0 10 4} 1
+} -result {{-1 -1 11 0} {-1 4 11 5} {-1 0 0 4} {10 0 11 4}}
+
+test rect-2 {grow by a negative amount shrinks} -body {
+    ragcell::grow {0 0 10 4} -1
+} -result {1 1 9 3}
+
 cleanupTests

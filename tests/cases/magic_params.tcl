@@ -52,4 +52,10 @@ select top cell
 drc check
 drc catchup
 puts "SMALL drc=[drc listall count total] painted=[painted small]"
+load ntap_ring -silent
+ragcell::guard $kit -around {0 0 8 6} -kind ntap -pin NW
+select top cell
+drc check
+drc catchup
+puts "NTAP drc=[drc listall count total] painted=[painted ntap_ring]"
 quit -noprompt

@@ -26,4 +26,13 @@ The devices sit in a p-well isolated by deep n-well. A p-tap ring inside the wel
 
 ## Checks
 
-Besides signoff's DRC, LVS and extraction, `checks/layout_checks.py` reads each GDS with the marks that the recipe writes (`build/KIT/marks/CELL.marks`) and confirms the guard ring, the shared centroid of the drain groups, and the end dummies of every row.
+Besides signoff's DRC, LVS and extraction, `checks/layout_checks.py` reads each GDS with the marks that the recipe writes (`build/KIT/marks/CELL.marks`) and confirms the guard ring, the shared centroid of the drain groups, and the end dummies of every row. On the drawn cells every centroid distance is 0.0000 um against a limit of 0.01 um.
+
+The centroid distance was compared once with a hand figure, on the cells drawn with the planted fault `sequential_placement` (units side by side). A unit of two 2 um fingers is 2 x (2 + 0.29) = 4.58 um wide, so the check should find:
+
+| Cell | Side-by-side order | Hand | Check |
+|---|---|---|---|
+| `mn_array_1_6` | A B B B B B B: 3.5 units | 16.03 um | 16.03 um |
+| `mn_array_2_2` | A A B B: 2 units | 9.16 um | 9.16 um |
+| `mn_array_2_6` | A A B B B B B B: 4 units | 18.32 um | 18.32 um |
+| `mn_array_2_2r2` | A A over B B: one row pitch | 8.43 um | 8.43 um |
