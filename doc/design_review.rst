@@ -71,6 +71,26 @@ Findings on the plan
      - Each issue that adds runs measures the whole CI time
      - ``doc/ci_time.md``, measured on this machine for the primitives
 
+Findings from the built cells
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 28 22 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R10
+     - The plan's 10/1 unit does not hold the MN1:MN2 ratio under mismatch
+     - serious
+     - With a 10/1 unit the ratio error of ``mn_array_1_6`` reached 5.39% in one of 40 Monte Carlo samples (sigma 2.1%), over the 5% that the path's headroom allows. The kit's threshold mismatch predicts 1.9%, so the miss is the device area, not the bench
+     - Unit grown to 20/2, which keeps W/L and the bias and quarters the mismatch variance. MN1's gate-source voltage at 43 uA rises by 20 mV, against about 0.25 V of headroom margin at ss_m40
+     - Rows ``ratio_1_6_err`` (9 corners) and ``ratio_1_6_err_mismatch`` (40 samples) in ``prims_sky130``: worst sample now 2.61%. The fault ``mn2_four_units`` must fail the corner row
+
 Cases from the second review
 ----------------------------
 

@@ -166,8 +166,8 @@ proc ragcell::array {kit args} {
     set bus_w [snap_up $kit [expr {$via + 2 * [rule $kit m2_via1_enc]}]]
     set bus_space [expr {max(0.2, [rule $kit m2_space])}]
     set column_m1 [expr {$via + 2 * $via_m1}]
-    set stub_w [expr {$via + 2 * $via_m1}]
-    set strap_w $stub_w
+    set stub_w $column_m1
+    set strap_w $column_m1
     set strap_space 0.3
 
     set bus_nets [list {*}$drains $source]
@@ -176,7 +176,7 @@ proc ragcell::array {kit args} {
     set strap_x0 [expr {-0.5 - $strap_count * ($strap_w + $strap_space)}]
 
     # vertical stack of one row, relative to the bottom of its diffusion
-    set bus_top [expr {-0.4}]
+    set bus_top -0.4
     set bus_bottom [expr {$bus_top - [llength $bus_nets] * ($bus_w + $bus_space) + $bus_space}]
     set pad_y0 [expr {$finger_w + [rule $kit poly_cont_diff]}]
     set pad_y1 [expr {$pad_y0 + $cont}]
@@ -190,7 +190,6 @@ proc ragcell::array {kit args} {
     set diffcont_role [dict get $device diffcont]
 
     set bus_rects {}
-    set device_count [llength $drains]
     for {set row 0} {$row < $rows} {incr row} {
         set y [snap $kit [expr {$row * $row_height - $bus_bottom}]]
         set units [lindex $placement $row]
@@ -275,22 +274,14 @@ proc ragcell::array {kit args} {
 
     # metal1 straps join the buses of all rows
     if {$strap_count} {
-        set strap_bottom 1e9
-        set strap_top -1e9
-        dict for {net rects} $bus_rects {
-            foreach rect $rects {
-                set strap_bottom [expr {min($strap_bottom, [lindex $rect 1])}]
-                set strap_top [expr {max($strap_top, [lindex $rect 3])}]
-            }
-        }
         set index 0
         foreach net $row_nets {
             set sx0 [expr {$strap_x0 + $index * ($strap_w + $strap_space)}]
             set sx1 [expr {$sx0 + $strap_w}]
             set rects [dict get $bus_rects $net]
-            set y0 [lindex [lindex $rects 0] 1]
-            set y1 [lindex [lindex $rects end] 3]
-            paint $kit m1 [list $sx0 [expr {min($y0, $y1)}] $sx1 [expr {max([lindex [lindex $rects 0] 3], $y1)}]]
+            set y0 [expr {min([lindex $rects 0 1], [lindex $rects end 1])}]
+            set y1 [expr {max([lindex $rects 0 3], [lindex $rects end 3])}]
+            paint $kit m1 [list $sx0 $y0 $sx1 $y1]
             foreach rect $rects {
                 set vy [expr {([lindex $rect 1] + [lindex $rect 3]) / 2.0}]
                 set vx [expr {($sx0 + $sx1) / 2.0}]

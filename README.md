@@ -30,7 +30,7 @@ Every array cell has these pins:
 | NW | n-tap ring of the deep n-well, tied to VDD by the user |
 | VSS | substrate guard ring, the only substrate tie |
 
-The bodies sit on A because the converter bootstraps A: with the bodies on VSS the path's current would fall as A rises, and the DC path would become a negative resistance (design review R4, `doc/design_review.rst`).
+The bodies sit on A because the converter bootstraps A: with the bodies on VSS the path's current would fall as A rises, and the DC path would become a negative resistance (finding R4 of the design review).
 
 ## Commands
 
