@@ -1,7 +1,7 @@
 Design review
 =============
 
-The converter plan was reviewed along three lines: ordinary operation, limits and mode changes, and the budgets. Each finding keeps its failing case, the fix now in the plan, and the test or run that covers it. A row whose test is not built yet says so, and its item stands on ``signoff/pending``.
+Findings R1 to R9 come from the design review of the converter plan (Design review of the converter plan), which followed ordinary operation, limits and mode changes, and the budgets. Each finding keeps its failing case, the fix now in the plan, and the test or run that covers it. A row whose test is not built yet says so, and its item stands on ``signoff/pending``.
 
 Findings on the plan
 --------------------

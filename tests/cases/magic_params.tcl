@@ -33,29 +33,31 @@ attempt guard_space    {ragcell::guard $kit -around {0 0 10 10} -space 0.1}
 attempt guard_around   {ragcell::guard $kit -around {0 0 10}}
 puts "HOST painted=[painted host]"
 
+proc drawn {tag cell} {
+    load $cell -silent
+    select top cell
+    drc check
+    drc catchup
+    puts "$tag drc=[drc listall count total] painted=[painted $cell]"
+}
+
 attempt good_array     {set layout [ragcell::array $kit -name good -w 10 -l 1 -ratio {1 6}]}
 load good -silent
 ragcell::guard $kit -around [dict get $layout bbox]
-select top cell
-drc check
-drc catchup
-puts "GOOD drc=[drc listall count total] painted=[painted good]"
+drawn GOOD good
 set ports {}
 for {set label [port first]} {$label != -1} {set label [port $label next]} {
     lappend ports [port $label name]
 }
 puts "GOOD ports={[lsort $ports]}"
+
 attempt minimum_length {set small [ragcell::array $kit -name small -w 0.84 -l 0.5 -ratio {2 6}]}
 load small -silent
 ragcell::guard $kit -around [dict get $small bbox]
-select top cell
-drc check
-drc catchup
-puts "SMALL drc=[drc listall count total] painted=[painted small]"
+drawn SMALL small
+
 load ntap_ring -silent
 ragcell::guard $kit -around {0 0 8 6} -kind ntap -pin NW
-select top cell
-drc check
-drc catchup
-puts "NTAP drc=[drc listall count total] painted=[painted ntap_ring]"
+drawn NTAP ntap_ring
+
 quit -noprompt
