@@ -11,7 +11,7 @@ set arrays {
 foreach {cell parameters} $arrays {
     set layout [ragcell::array $kit -name $cell {*}$parameters]
     set netlist [ragcell::array_netlist $kit -name $cell {*}$parameters]
-    mark $cell guard {*}[lmap value [dict get $layout bbox] {format %.3f $value}]
+    mark $cell guard {*}[lmap value [dict get $layout bbox] {format %.3f $value}] VSS
     mark $cell centroid [lrange [dict get $netlist ports] 1 end-2]
     mark $cell dummies [lindex [dict get $netlist ports] end-1]
     ragcell::guard $kit -around [dict get $layout bbox] -pin VSS

@@ -3,6 +3,7 @@
 import argparse
 import itertools
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -23,9 +24,12 @@ VIA = (68, 44)
 MET2 = (69, 20)
 LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5)}
 
-# Ring contacts come as rows of cuts 0.34 um apart, broken only at the corners;
-# a wider gap than 2 um means cuts were left out and the tap is poorly strapped.
-LICON_GAP = 2.0
+# Ring licon and mcon cuts come as rows 0.34 um apart, broken only at the
+# corners; a wider gap than 2 um means cuts were left out and the ring is
+# poorly strapped.
+CUT_GAP = 2.0
+
+NET_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 # Two 5 nm grid steps: a common-centroid placement gives every group the same
 # centre, and snapping to the grid can move a centre by up to a step each way.
@@ -55,22 +59,28 @@ class Mark:
     @property
     def label(self):
         if self.kind == "guard":
-            return "guard ring " + " ".join(f"{value:.3f}" for value in self.arguments)
+            rectangle, pin = self.arguments
+            words = [f"{value:.3f}" for value in rectangle] + ([pin] if pin else [])
+            return "guard ring " + " ".join(words)
         return " ".join([self.kind, *self.arguments])
 
 
 def parse_guard(words):
-    if len(words) != 4:
-        raise ValueError(f"guard needs x0 y0 x1 y1, got {len(words)} value(s)")
+    if len(words) not in (4, 5):
+        raise ValueError(f"guard needs x0 y0 x1 y1 and an optional pin, got {len(words)} value(s)")
+    corners = words[:4]
     try:
-        x0, y0, x1, y1 = (float(word) for word in words)
+        x0, y0, x1, y1 = (float(word) for word in corners)
     except ValueError:
-        raise ValueError(f"guard coordinates {' '.join(words)} are not all numbers") from None
+        raise ValueError(f"guard coordinates {' '.join(corners)} are not all numbers") from None
     if not all(math.isfinite(value) for value in (x0, y0, x1, y1)):
-        raise ValueError(f"guard coordinates {' '.join(words)} are not all finite")
+        raise ValueError(f"guard coordinates {' '.join(corners)} are not all finite")
     if x1 <= x0 or y1 <= y0:
-        raise ValueError(f"guard rectangle {' '.join(words)} is empty or reversed")
-    return [x0, y0, x1, y1]
+        raise ValueError(f"guard rectangle {' '.join(corners)} is empty or reversed")
+    pin = words[4] if len(words) == 5 else None
+    if pin is not None and not NET_NAME.fullmatch(pin):
+        raise ValueError(f"guard pin '{pin}' is not a net name")
+    return [x0, y0, x1, y1], pin
 
 
 def parse_centroid(words):
@@ -159,7 +169,41 @@ def hole_encloses(polygon, box):
     return False
 
 
-def check_guard(layout, top, rectangle):
+class RingNets:
+    """Nets of the tap and the metals above it, named by their labels."""
+
+    def __init__(self, layout, top):
+        self.top = top
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        self.layers = {}
+        stack = (TAP, LICON, LI, MCON, MET1, VIA, MET2)
+        for spec in stack:
+            self.layers[spec] = self.l2n.make_layer(layout.layer(*spec), "ring_%d_%d" % spec)
+            self.l2n.connect(self.layers[spec])
+        for lower, upper in zip(stack, stack[1:]):
+            self.l2n.connect(self.layers[lower], self.layers[upper])
+        for metal, label in LABELS.items():
+            text = self.l2n.make_text_layer(layout.layer(*label), "ring_label_%d_%d" % label)
+            self.l2n.connect(self.layers[metal], text)
+        self.l2n.extract_netlist()
+
+    def at(self, spec, point):
+        return self.l2n.probe_net(self.layers[spec], point)
+
+    def shapes(self, net, spec):
+        return self.l2n.shapes_of_net(net, self.layers[spec], True)
+
+    def others_named(self, net, name):
+        circuit = self.l2n.netlist().circuit_by_name(self.top.name)
+        return [other for other in circuit.each_net()
+                if other.cluster_id != net.cluster_id and name in net_names(other)]
+
+
+def net_names(net):
+    return sorted({name for name in (net.name or "").split(",") if name})
+
+
+def check_guard(layout, top, rectangle, pin=None):
     box = db.DBox(*rectangle).to_itype(layout.dbu)
     where = " ".join(f"{value:.3f}" for value in rectangle)
     tap = (drawn(layout, top, TAP) & drawn(layout, top, PSDM)) - drawn(layout, top, NWELL)
@@ -171,25 +215,122 @@ def check_guard(layout, top, rectangle):
     if not rings:
         return False, f"no guard ring: no closed ring of p-tap outside n-well encloses {where}"
 
-    # Grow every cut by half the allowed gap: the grown cuts chain into a closed
-    # loop round the rectangle exactly when no two neighbours are further apart.
-    cuts = drawn(layout, top, LICON)
-    half_gap = round(LICON_GAP / 2 / layout.dbu)
+    nets = RingNets(layout, top)
     problems = []
     for ring in rings:
-        band = db.Region(ring)
-        on_ring = cuts & band
-        if on_ring.is_empty():
-            problems.append("guard ring has no licon cuts")
-            continue
-        covered = on_ring.sized(half_gap, half_gap, 2) & band
-        if any(hole_encloses(polygon, box) for polygon in covered.merged().each()):
-            return True, f"closed p-tap ring outside n-well, licon cuts at most {LICON_GAP:.2f} um apart"
-        problems.append(widest_gap(layout, on_ring, band - covered, half_gap))
+        problem = ring_problem(layout, top, db.Region(ring), box, pin, nets)
+        if problem is None:
+            message = (f"closed p-tap ring outside n-well, strapped on li and metal1, "
+                       f"licon and mcon cuts at most {CUT_GAP:.2f} um apart")
+            return True, message + (f", on a net labelled {pin}" if pin else "")
+        problems.append(problem)
     return False, problems[0]
 
 
-def widest_gap(layout, cuts, bare, half_gap):
+def ring_problem(layout, top, band, box, pin, nets):
+    """The first thing missing from one tap ring, or None when it is strapped as ragcell::guard draws it."""
+    licon = drawn(layout, top, LICON) & band
+    problem = cut_problem(layout, licon, band, box, "licon")
+    if problem:
+        return problem
+
+    li = drawn(layout, top, LI).interacting(licon)
+    problem = cover_problem(layout, licon, li, "licon", "li")
+    if problem:
+        return problem
+
+    mcon = drawn(layout, top, MCON) & li & band
+    problem = cut_problem(layout, mcon, band, box, "mcon")
+    if problem:
+        return problem
+
+    metal = drawn(layout, top, MET1)
+    problem = cover_problem(layout, mcon, metal, "mcon", "metal1")
+    if problem:
+        return problem
+
+    # one net from tap to metal1
+    net = nets.at(TAP, next(licon.each()).bbox().center())
+    if net is None:
+        return "guard ring: the ring's tap is on no net"
+    for spec, name in ((LI, "li"), (MET1, "metal1")):
+        joined = nets.shapes(net, spec)
+        for piece in drawn(layout, top, spec).merged().interacting(band).each():
+            if db.Region(piece).interacting(joined).is_empty():
+                return loose_piece(layout, nets, piece, spec, name)
+
+    if pin is None:
+        return None
+    names = net_names(net)
+    if pin in names:
+        extra = [name for name in names if name != pin]
+        if extra:
+            return f"guard ring: the ring's net carries {pin} and also {', '.join(extra)}"
+        return None
+    if names:
+        return f"guard ring: the ring's net is labelled {', '.join(names)}, not {pin}"
+    if nets.others_named(net, pin):
+        return f"guard ring: the ring carries no label {pin}; a net not joined to it does"
+    return f"guard ring: the ring carries no label {pin}"
+
+
+def loose_piece(layout, nets, piece, spec, name):
+    bbox = piece.bbox()
+    centre = point_text(microns(layout, bbox.center().x), microns(layout, bbox.center().y))
+    message = f"guard ring: {name} near {centre} lies on the ring but is not joined to its tap"
+
+    # Keep the region bound while reading from it: an iterator over a temporary
+    # Region outlives it and crashes KLayout.
+    parts = db.Region(piece).decompose_trapezoids()
+    inside = next(parts.each()).bbox().center()
+    net = nets.at(spec, inside)
+    names = net_names(net) if net is not None else []
+    if names:
+        message += f" (it carries {', '.join(names)})"
+    return message
+
+
+def cover_problem(layout, cuts, cover, cut_name, cover_name):
+    """Names the ring's cuts left without the layer that should lie over them."""
+    bare = cuts.interacting(cuts - cover)
+    if bare.is_empty():
+        return None
+    if (cuts & cover).is_empty():
+        return f"guard ring: no {cover_name} over the ring's {cut_name} cuts"
+    centre = next(bare.each()).bbox().center()
+    where = point_text(microns(layout, centre.x), microns(layout, centre.y))
+    return (f"guard ring: {bare.count()} of the ring's {cuts.count()} {cut_name} cuts "
+            f"have no {cover_name} over them, one near {where}")
+
+
+def side_strips(band, box):
+    frame = band.bbox()
+    return {
+        "bottom": band & db.Region(db.Box(box.left, frame.bottom, box.right, box.bottom)),
+        "top": band & db.Region(db.Box(box.left, box.top, box.right, frame.top)),
+        "left": band & db.Region(db.Box(frame.left, box.bottom, box.left, box.top)),
+        "right": band & db.Region(db.Box(box.right, box.bottom, frame.right, box.top)),
+    }
+
+
+def cut_problem(layout, cuts, band, box, name):
+    """Names a side of the ring without cuts or the widest gap between them, if over CUT_GAP."""
+    if cuts.is_empty():
+        return f"guard ring: no {name} cuts on the ring"
+    for side, strip in side_strips(band, box).items():
+        if cuts.interacting(strip).is_empty():
+            return f"guard ring: no {name} cuts on the ring's {side} side"
+
+    # Grow every cut by half the allowed gap: the grown cuts chain into a closed
+    # loop round the rectangle exactly when no two neighbours are further apart.
+    half_gap = round(CUT_GAP / 2 / layout.dbu)
+    covered = cuts.sized(half_gap, half_gap, 2) & band
+    if any(hole_encloses(polygon, box) for polygon in covered.merged().each()):
+        return None
+    return widest_gap(layout, cuts, band - covered, half_gap, name)
+
+
+def widest_gap(layout, cuts, bare, half_gap, name):
     """Describes the longest stretch of ring left bare, by the cuts on either side of it."""
     worst = None
     for piece in bare.merged().each():
@@ -202,11 +343,11 @@ def widest_gap(layout, cuts, bare, half_gap):
             if worst is None or distance > worst[0]:
                 worst = (distance, piece.bbox().center())
     if worst is None:
-        return "guard ring licon cuts do not run all the way round"
+        return f"guard ring: {name} cuts do not run all the way round"
     distance, centre = worst
     where = point_text(microns(layout, centre.x), microns(layout, centre.y))
-    return (f"guard ring licon cuts are {distance:.3f} um apart near {where}, "
-            f"over the {LICON_GAP:.2f} um allowed")
+    return (f"guard ring: {name} cuts are {distance:.3f} um apart near {where}, "
+            f"over the {CUT_GAP:.2f} um allowed")
 
 
 # Device extraction
@@ -401,7 +542,7 @@ def check_cell(report, cell, gds_path, marks_path):
             continue
         try:
             if mark.kind == "guard":
-                ok, message = check_guard(layout, top, mark.arguments)
+                ok, message = check_guard(layout, top, *mark.arguments)
             else:
                 if extraction is None:
                     extraction = Extraction(layout, top)

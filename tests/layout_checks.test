@@ -52,9 +52,9 @@ namespace eval ::layout_checks {
 
     # guard ring
 
-    test layout_checks-guard-1 {a closed p-tap ring with cuts all round passes} -body {
+    test layout_checks-guard-1 {a closed, strapped p-tap ring with cuts all round passes} -body {
         lines guard_ring
-    } -match glob -result {pass guard_ring guard ring 0.000 0.000 10.000 8.000: closed p-tap ring*}
+    } -match glob -result {pass guard_ring guard ring 0.000 0.000 10.000 8.000: closed p-tap ring*strapped on li and metal1*}
 
     test layout_checks-guard-2 {no ring fails} -body {
         lines guard_removed
@@ -64,15 +64,15 @@ namespace eval ::layout_checks {
         lines guard_open
     } -match glob -result {FAIL guard_open guard ring *: no guard ring: no closed ring of p-tap *}
 
-    test layout_checks-guard-4 {a ring with no cuts along one side fails} -body {
+    test layout_checks-guard-4 {a ring with no licon cuts along one side fails} -body {
         lines guard_side_bare
-    } -match glob -result {FAIL guard_side_bare guard ring *: guard ring licon cuts are 10.* um apart*}
+    } -match glob -result {FAIL guard_side_bare guard ring *: guard ring: no licon cuts on the ring's top side}
 
-    test layout_checks-guard-5 {cuts 2.01 um apart fail} -body {
+    test layout_checks-guard-5 {licon cuts 2.01 um apart fail} -body {
         lines guard_gap_over
-    } -match glob -result {FAIL guard_gap_over guard ring *: guard ring licon cuts are 2.010 um apart*}
+    } -match glob -result {FAIL guard_gap_over guard ring *: guard ring: licon cuts are 2.010 um apart*}
 
-    test layout_checks-guard-6 {cuts 1.99 um apart pass} -body {
+    test layout_checks-guard-6 {licon cuts 1.99 um apart pass} -body {
         lines guard_gap_under
     } -match glob -result {pass guard_gap_under guard ring *}
 
@@ -95,6 +95,67 @@ namespace eval ::layout_checks {
     test layout_checks-guard-11 {a ring that cuts into the marked rectangle fails} -body {
         lines guard_too_small
     } -match glob -result {FAIL guard_too_small guard ring 0.000 0.000 10.500 8.000: no guard ring: *}
+
+    # Cuts are grown by squares clipped to the tap, so at a corner two cuts
+    # 2.25 um apart still meet when one lies within 1 um of the other side's
+    # tap, and two 1.98 um apart do not when neither does.
+    test layout_checks-guard-12 {licon cuts 2.25 um apart across a corner fail} -constraints knownMiss -body {
+        lines guard_corner_far
+    } -match glob -result {FAIL guard_corner_far guard ring *: guard ring: licon cuts are 2.250 um apart*}
+
+    test layout_checks-guard-13 {licon cuts 1.98 um apart across a corner pass} -constraints knownMiss -body {
+        lines guard_corner_near
+    } -match glob -result {pass guard_corner_near guard ring *}
+
+    # guard ring straps and pin
+
+    test layout_checks-strap-1 {a strapped ring labelled with its pin on metal1 passes} -body {
+        lines guard_pin
+    } -match glob -result {pass guard_pin guard ring 0.000 0.000 10.000 8.000 VSS: closed p-tap ring*, on a net labelled VSS}
+
+    test layout_checks-strap-2 {a pin label on the ring's li passes} -body {
+        lines guard_pin_on_li
+    } -match glob -result {pass guard_pin_on_li guard ring * VSS: closed p-tap ring*, on a net labelled VSS}
+
+    test layout_checks-strap-3 {a ring without li fails} -body {
+        lines guard_no_li
+    } -match glob -result {FAIL guard_no_li guard ring * VSS: guard ring: no li over the ring's licon cuts}
+
+    test layout_checks-strap-4 {a ring with no mcon cuts along one side fails} -body {
+        lines guard_mcon_side
+    } -match glob -result {FAIL guard_mcon_side guard ring * VSS: guard ring: no mcon cuts on the ring's top side}
+
+    test layout_checks-strap-5 {mcon cuts 2.01 um apart fail} -body {
+        lines guard_mcon_over
+    } -match glob -result {FAIL guard_mcon_over guard ring * VSS: guard ring: mcon cuts are 2.010 um apart*}
+
+    test layout_checks-strap-6 {mcon cuts 1.99 um apart pass} -body {
+        lines guard_mcon_under
+    } -match glob -result {pass guard_mcon_under guard ring * VSS: closed p-tap ring*}
+
+    test layout_checks-strap-7 {a ring without metal1 fails} -body {
+        lines guard_no_metal
+    } -match glob -result {FAIL guard_no_metal guard ring * VSS: guard ring: no metal1 over the ring's mcon cuts}
+
+    test layout_checks-strap-8 {a pin label on metal1 cut off from the ring's tap fails} -body {
+        lines guard_metal_broken
+    } -match glob -result {FAIL guard_metal_broken guard ring * VSS: guard ring: metal1 near (-0.445, 4.000)\
+        lies on the ring but is not joined to its tap (it carries VSS)}
+
+    test layout_checks-strap-9 {a ring labelled with another name fails} -body {
+        lines guard_other_label
+    } -match glob -result {FAIL guard_other_label guard ring * VSS: guard ring: the ring's net is labelled GND, not VSS}
+
+    test layout_checks-strap-10 {a ring labelled with its pin and another name fails} -body {
+        lines guard_two_labels
+    } -match glob -result {FAIL guard_two_labels guard ring * VSS: guard ring: the ring's net carries VSS and also A}
+
+    test layout_checks-strap-11 {an unlabelled ring fails against a pin and passes without one} -body {
+        lines guard_no_label
+    } -match glob -result [join {
+        {FAIL guard_no_label guard ring 0.000 0.000 10.000 8.000 VSS: guard ring: the ring carries no label VSS}
+        {pass guard_no_label guard ring 0.000 0.000 10.000 8.000: closed p-tap ring*}
+    } \n]
 
     # files and marks
 
@@ -120,6 +181,8 @@ namespace eval ::layout_checks {
         {FAIL garbled_marks marks: line 2: cannot parse 'guard 0 0 ten 8'*}
         {FAIL garbled_marks marks: line 3: cannot parse 'centroid D1'*}
         {FAIL garbled_marks marks: line 4: cannot parse 'dummies'*}
+        {FAIL garbled_marks marks: line 5: cannot parse 'guard 0 0 10 8 1x': guard pin '1x' is not a net name}
+        {FAIL garbled_marks marks: line 6: cannot parse 'guard 0 0 10 8 VSS A'*}
     } \n]
 
     test layout_checks-files-6 {an unknown mark kind fails beside the marks that run} -body {
@@ -236,8 +299,11 @@ namespace eval ::layout_checks {
 
     # built cells
 
-    testConstraint builtCells [file isdirectory [file join $built gds]]
-    if {![testConstraint builtCells]} {
+    # Read the folder, not the constraint: the known-miss pass forces every
+    # other constraint off.
+    set have_built [file isdirectory [file join $built gds]]
+    testConstraint builtCells $have_built
+    if {!$have_built} {
         puts "layout_checks.test: [file join $built gds] is absent, so the built cells are not\
               checked (make cells builds them)"
     }
@@ -255,6 +321,33 @@ namespace eval ::layout_checks {
         }
         list $status [regexp -all -line {^FAIL } $output] $missing
     } -result {0 0 {}}
+
+    test layout_checks-built-2 {every built guard ring carries VSS when the marks name its pin} -constraints {
+        builtCells
+    } -setup {
+        set pinned [file join $scratch built_pin]
+        file mkdir [file join $pinned gds] [file join $pinned marks]
+        foreach gds [glob -nocomplain -directory [file join $built gds] *.gds] {
+            file copy $gds [file join $pinned gds]
+        }
+        foreach marks [glob -nocomplain -directory [file join $built marks] *.marks] {
+            set channel [open $marks]
+            set text [read $channel]
+            close $channel
+            set lines {}
+            foreach line [split [string trimright $text \n] \n] {
+                if {[lindex $line 0] eq "guard" && [llength $line] == 5} { append line " VSS" }
+                lappend lines $line
+            }
+            set channel [open [file join $pinned marks [file tail $marks]] w]
+            puts $channel [join $lines \n]
+            close $channel
+        }
+    } -body {
+        lassign [run $check $pinned] status output
+        list $status [regexp -all -line {^FAIL } $output] \
+            [regexp -all -line {^pass \S+ guard ring \S+ \S+ \S+ \S+ VSS: } $output]
+    } -result [list 0 0 [llength [glob -nocomplain -directory [file join $built gds] *.gds]]]
 
     file delete -force $scratch
     unset -nocomplain folder_result

@@ -19,6 +19,8 @@ MCON = (67, 44)
 MET1 = (68, 20)
 VIA = (68, 44)
 MET2 = (69, 20)
+LI_LABEL = (67, 5)
+MET1_LABEL = (68, 5)
 MET2_LABEL = (69, 5)
 
 CUT = 0.17
@@ -26,6 +28,9 @@ CUT_PITCH = 0.34
 TAP_WIDTH = 0.29
 IMPLANT_ENCLOSURE = 0.125
 WELL_ENCLOSURE = 0.18
+LI_ENCLOSURE = 0.08
+MET1_ENCLOSURE = 0.06
+CORNER_CLEAR = 0.19
 
 # guarded rectangle and the inner edge of its ring
 GUARDED = (0.0, 0.0, 10.0, 8.0)
@@ -52,16 +57,17 @@ class Sketch:
     def label(self, spec, text, x, y):
         self.cell.shapes(self.layout.layer(*spec)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
-    def ring(self, spec, inner, width, break_right=None):
+    def ring(self, spec, inner, width, gaps=()):
+        """Four side boxes round inner, less the gap boxes."""
         x0, y0, x1, y1 = inner
-        self.box(spec, x0 - width, y0 - width, x1 + width, y0)
-        self.box(spec, x0 - width, y1, x1 + width, y1 + width)
-        self.box(spec, x0 - width, y0, x0, y1)
-        if break_right is None:
-            self.box(spec, x1, y0, x1 + width, y1)
-        else:
-            self.box(spec, x1, y0, x1 + width, break_right[0])
-            self.box(spec, x1, break_right[1], x1 + width, y1)
+        sides = [(x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
+                 (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)]
+        removed = db.Region()
+        for gap in gaps:
+            removed.insert(db.DBox(*gap).to_itype(self.layout.dbu))
+        for side in sides:
+            for piece in (db.Region(db.DBox(*side).to_itype(self.layout.dbu)) - removed).each():
+                self.cell.shapes(self.layout.layer(*spec)).insert(piece)
 
     def mark(self, line):
         self.marks.append(line)
@@ -81,52 +87,82 @@ def inset(rectangle, amount):
     return (x0 + amount, y0 + amount, x1 - amount, y1 - amount)
 
 
-def cut_run(sketch, start, stop, across, vertical):
+def cut_run(sketch, spec, start, stop, across, vertical):
     """Cuts from start to stop (cut edges land on both), centred on across."""
     count = max(1, math.floor((stop - start - CUT) / CUT_PITCH) + 1)
     step = (stop - start - CUT) / (count - 1) if count > 1 else 0.0
     for index in range(count):
         low = round(start + index * step, 3)
         if vertical:
-            sketch.box(LICON, across - CUT / 2, low, across + CUT / 2, low + CUT)
+            sketch.box(spec, across - CUT / 2, low, across + CUT / 2, low + CUT)
         else:
-            sketch.box(LICON, low, across - CUT / 2, low + CUT, across + CUT / 2)
+            sketch.box(spec, low, across - CUT / 2, low + CUT, across + CUT / 2)
 
 
-def tap_ring(sketch, implant=PSDM, well=None, skip_side=None, bottom_gap=None, break_right=None):
-    """Tap ring outside GUARDED with cuts along its middle, stopping short of the corners."""
+def cut_runs(skip_side=None, bottom_gap=None, left_gap=None, break_right=None, corner=None):
+    """Spans of cuts along each side of the ring, stopping short of the corners.
+
+    bottom_gap leaves that much bare after x = 3; left_gap is a (low, high) span of
+    the left side left bare; corner ends the bottom row at x = corner[0] and starts
+    the right row at y = corner[1].
+    """
     x0, y0, x1, y1 = RING_INNER
-    sketch.ring(TAP, RING_INNER, TAP_WIDTH, break_right)
+    across = (x0 + CORNER_CLEAR, x1 - CORNER_CLEAR)
+    runs = {"bottom": [across], "top": [across], "left": [(y0, y1)], "right": [(y0, y1)]}
+    if bottom_gap is not None:
+        runs["bottom"] = [(across[0], 3.0), (3.0 + bottom_gap, across[1])]
+    if left_gap is not None:
+        runs["left"] = [(y0, left_gap[0]), (left_gap[1], y1)]
+    if break_right is not None:
+        runs["right"] = [(y0, break_right[0] - 0.06), (break_right[1] + 0.06, y1)]
+    if corner is not None:
+        runs["bottom"] = [(across[0], corner[0])]
+        runs["right"] = [(corner[1], y1)]
+    if skip_side is not None:
+        runs[skip_side] = []
+    return runs
+
+
+def tap_ring(sketch, implant=PSDM, well=None, break_right=None, licon=None, mcon=None,
+             li=True, metal=True, metal_gaps=(), labels=(("VSS", MET1_LABEL),)):
+    """Tap ring outside GUARDED strapped as ragcell::guard draws it.
+
+    licon and mcon take the arguments of cut_runs for their own rows; labels go
+    at the middle of the left side, where ragcell::guard puts its pin.
+    """
+    x0, y0, x1, y1 = RING_INNER
+    gaps = [] if break_right is None else [(x1, break_right[0], x1 + TAP_WIDTH, break_right[1])]
+    sketch.ring(TAP, RING_INNER, TAP_WIDTH, gaps)
     sketch.ring(implant, inset(RING_INNER, IMPLANT_ENCLOSURE), TAP_WIDTH + 2 * IMPLANT_ENCLOSURE)
     if well is not None:
         sketch.ring(well, inset(RING_INNER, WELL_ENCLOSURE), TAP_WIDTH + 2 * WELL_ENCLOSURE)
 
+    # cuts, li and metal1
+    cut_inner = inset(RING_INNER, -(TAP_WIDTH - CUT) / 2)
     middle = TAP_WIDTH / 2
-    clear = 0.19
-    if skip_side != "bottom":
-        if bottom_gap is None:
-            cut_run(sketch, x0 + clear, x1 - clear, y0 - middle, vertical=False)
-        else:
-            cut_run(sketch, x0 + clear, 3.0, y0 - middle, vertical=False)
-            cut_run(sketch, 3.0 + bottom_gap, x1 - clear, y0 - middle, vertical=False)
-    if skip_side != "top":
-        cut_run(sketch, x0 + clear, x1 - clear, y1 + middle, vertical=False)
-    if skip_side != "left":
-        cut_run(sketch, y0, y1, x0 - middle, vertical=True)
-    if skip_side != "right":
-        if break_right is None:
-            cut_run(sketch, y0, y1, x1 + middle, vertical=True)
-        else:
-            cut_run(sketch, y0, break_right[0] - 0.06, x1 + middle, vertical=True)
-            cut_run(sketch, break_right[1] + 0.06, y1, x1 + middle, vertical=True)
+    centres = {"bottom": y0 - middle, "top": y1 + middle, "left": x0 - middle, "right": x1 + middle}
+    for spec, runs in ((LICON, licon), (MCON, mcon)):
+        for side, spans in cut_runs(break_right=break_right, **(runs or {})).items():
+            for start, stop in spans:
+                cut_run(sketch, spec, start, stop, centres[side], vertical=side in ("left", "right"))
+    if li:
+        sketch.ring(LI, inset(cut_inner, LI_ENCLOSURE), CUT + 2 * LI_ENCLOSURE)
+    if metal:
+        sketch.ring(MET1, inset(cut_inner, MET1_ENCLOSURE), CUT + 2 * MET1_ENCLOSURE, metal_gaps)
+    for text, spec in labels:
+        sketch.label(spec, text, x0 - middle, (y0 + y1) / 2)
 
 
-def guard_case(name, with_ring=True, **ring):
+def guard_line(pin=None):
+    return "guard " + " ".join([f"{value:.3f}" for value in GUARDED] + ([pin] if pin else []))
+
+
+def guard_case(name, with_ring=True, pin=None, **ring):
     sketch = Sketch(name)
     sketch.box(DIFF, 2.0, 2.0, 8.0, 6.0)
     if with_ring:
         tap_ring(sketch, **ring)
-    sketch.mark("guard " + " ".join(f"{value:.3f}" for value in GUARDED))
+    sketch.mark(guard_line(pin))
     return sketch
 
 
@@ -210,15 +246,15 @@ def row_case(name, units, marks, **row):
 def write_cases(folder):
     for sub in ("gds", "marks"):
         (folder / sub).mkdir(parents=True, exist_ok=True)
-    guard = "guard " + " ".join(f"{value:.3f}" for value in GUARDED)
+    guard = guard_line()
 
     # guard ring
     guard_case("guard_ring").write(folder)
     guard_case("guard_removed", with_ring=False).write(folder)
     guard_case("guard_open", break_right=(3.5, 4.0)).write(folder)
-    guard_case("guard_side_bare", skip_side="top").write(folder)
-    guard_case("guard_gap_over", bottom_gap=2.01).write(folder)
-    guard_case("guard_gap_under", bottom_gap=1.99).write(folder)
+    guard_case("guard_side_bare", licon={"skip_side": "top"}).write(folder)
+    guard_case("guard_gap_over", licon={"bottom_gap": 2.01}).write(folder)
+    guard_case("guard_gap_under", licon={"bottom_gap": 1.99}).write(folder)
     guard_case("guard_ntap", implant=NSDM, well=NWELL).write(folder)
     guard_case("guard_ptap_in_nwell", well=NWELL).write(folder)
     guard_case("guard_nplus_tap", implant=NSDM).write(folder)
@@ -228,6 +264,27 @@ def write_cases(folder):
     small = guard_case("guard_too_small")
     small.marks = ["guard 0.000 0.000 10.500 8.000"]
     small.write(folder)
+
+    # Licon cuts at the bottom right corner: 1.99 um across and 1.05 um along,
+    # 2.25 um apart in all; then 1.40 um each way, 1.98 um apart in all.
+    guard_case("guard_corner_far", licon={"corner": (8.37, 0.69)}).write(folder)
+    guard_case("guard_corner_near", licon={"corner": (8.96, 1.04)}).write(folder)
+
+    # guard ring straps and pin
+    guard_case("guard_pin", pin="VSS").write(folder)
+    guard_case("guard_pin_on_li", pin="VSS", labels=(("VSS", LI_LABEL),)).write(folder)
+    guard_case("guard_no_li", pin="VSS", li=False).write(folder)
+    guard_case("guard_mcon_side", pin="VSS", mcon={"skip_side": "top"}).write(folder)
+    guard_case("guard_mcon_over", pin="VSS", mcon={"bottom_gap": 2.01}).write(folder)
+    guard_case("guard_mcon_under", pin="VSS", mcon={"bottom_gap": 1.99}).write(folder)
+    guard_case("guard_no_metal", pin="VSS", metal=False).write(folder)
+    guard_case("guard_metal_broken", pin="VSS", mcon={"left_gap": (3.34, 4.66)},
+               metal_gaps=[(-0.7, 3.4, -0.2, 3.6), (-0.7, 4.4, -0.2, 4.6)]).write(folder)
+    guard_case("guard_other_label", pin="VSS", labels=(("GND", MET1_LABEL),)).write(folder)
+    guard_case("guard_two_labels", pin="VSS", labels=(("VSS", MET1_LABEL), ("A", LI_LABEL))).write(folder)
+    unlabelled = guard_case("guard_no_label", pin="VSS", labels=())
+    unlabelled.mark(guard)
+    unlabelled.write(folder)
 
     # files and marks
     guard_case("missing_gds").write(folder, gds=False)
@@ -240,7 +297,7 @@ def write_cases(folder):
     empty.write(folder, gds=False)
     db.Layout().write(str(folder / "gds" / "no_top_cell.gds"))
     garbled = guard_case("garbled_marks")
-    garbled.marks = ["guard 0 0 ten 8", "centroid D1", "dummies"]
+    garbled.marks = ["guard 0 0 ten 8", "centroid D1", "dummies", "guard 0 0 10 8 1x", "guard 0 0 10 8 VSS A"]
     garbled.write(folder)
     unknown = guard_case("unknown_kind")
     unknown.mark("symmetry D1 D2")
