@@ -314,39 +314,32 @@ def side_strips(band, box):
 
 
 def cut_problem(layout, cuts, band, box, name):
-    """Names a side of the ring without cuts or the widest gap between them, if over CUT_GAP."""
+    """Names a side of the ring without cuts or the widest gap between neighbouring cuts, if over CUT_GAP."""
     if cuts.is_empty():
         return f"guard ring: no {name} cuts on the ring"
     for side, strip in side_strips(band, box).items():
         if cuts.interacting(strip).is_empty():
             return f"guard ring: no {name} cuts on the ring's {side} side"
 
-    # Grow every cut by half the allowed gap: the grown cuts chain into a closed
-    # loop round the rectangle exactly when no two neighbours are further apart.
-    half_gap = round(CUT_GAP / 2 / layout.dbu)
-    covered = cuts.sized(half_gap, half_gap, 2) & band
-    if any(hole_encloses(polygon, box) for polygon in covered.merged().each()):
-        return None
-    return widest_gap(layout, cuts, band - covered, half_gap, name)
-
-
-def widest_gap(layout, cuts, bare, half_gap, name):
-    """Describes the longest stretch of ring left bare, by the cuts on either side of it."""
+    # Order by angle round the marked rectangle's centre, which on a
+    # rectangular ring is the order along it.
+    middle = box.center()
+    order = sorted((polygon.bbox() for polygon in cuts.each()),
+                   key=lambda cut: math.atan2(cut.center().y - middle.y, cut.center().x - middle.x))
+    limit = round(CUT_GAP / layout.dbu)
     worst = None
-    for piece in bare.merged().each():
-        reach = db.Region(piece).sized(half_gap + 1)
-        border = [polygon.bbox() for polygon in cuts.interacting(reach).each()]
-        for first, second in itertools.combinations(border, 2):
-            dx = max(0, second.left - first.right, first.left - second.right)
-            dy = max(0, second.bottom - first.top, first.bottom - second.top)
-            distance = math.hypot(dx, dy) * layout.dbu
-            if worst is None or distance > worst[0]:
-                worst = (distance, piece.bbox().center())
-    if worst is None:
-        return f"guard ring: {name} cuts do not run all the way round"
-    distance, centre = worst
-    where = point_text(microns(layout, centre.x), microns(layout, centre.y))
-    return (f"guard ring: {name} cuts are {distance:.3f} um apart near {where}, "
+    for first, second in zip(order, order[1:] + order[:1]):
+        dx = max(0, second.left - first.right, first.left - second.right)
+        dy = max(0, second.bottom - first.top, first.bottom - second.top)
+        # gap: straight distance between neighbouring cuts, edge to edge
+        gap = math.hypot(dx, dy)
+        if worst is None or gap > worst[0]:
+            worst = (gap, first.center(), second.center())
+    gap, first, second = worst
+    if gap <= limit:
+        return None
+    where = point_text(microns(layout, (first.x + second.x) / 2), microns(layout, (first.y + second.y) / 2))
+    return (f"guard ring: {name} cuts are {microns(layout, gap):.3f} um apart near {where}, "
             f"over the {CUT_GAP:.2f} um allowed")
 
 

@@ -96,16 +96,21 @@ namespace eval ::layout_checks {
         lines guard_too_small
     } -match glob -result {FAIL guard_too_small guard ring 0.000 0.000 10.500 8.000: no guard ring: *}
 
-    # Cuts are grown by squares clipped to the tap, so at a corner two cuts
-    # 2.25 um apart still meet when one lies within 1 um of the other side's
-    # tap, and two 1.98 um apart do not when neither does.
-    test layout_checks-guard-12 {licon cuts 2.25 um apart across a corner fail} -constraints knownMiss -body {
+    test layout_checks-guard-12 {licon cuts 2.25 um apart across a corner fail} -body {
         lines guard_corner_far
     } -match glob -result {FAIL guard_corner_far guard ring *: guard ring: licon cuts are 2.250 um apart*}
 
-    test layout_checks-guard-13 {licon cuts 1.98 um apart across a corner pass} -constraints knownMiss -body {
+    test layout_checks-guard-13 {licon cuts 1.98 um apart across a corner pass} -body {
         lines guard_corner_near
     } -match glob -result {pass guard_corner_near guard ring *}
+
+    test layout_checks-guard-14 {licon cuts 2.01 um apart across a corner fail} -body {
+        lines guard_corner_over
+    } -match glob -result {FAIL guard_corner_over guard ring *: guard ring: licon cuts are 2.010 um apart*}
+
+    test layout_checks-guard-15 {licon cuts 1.99 um apart across a corner pass} -body {
+        lines guard_corner_under
+    } -match glob -result {pass guard_corner_under guard ring *}
 
     # guard ring straps and pin
 

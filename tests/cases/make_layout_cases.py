@@ -266,9 +266,12 @@ def write_cases(folder):
     small.write(folder)
 
     # Licon cuts at the bottom right corner: 1.99 um across and 1.05 um along,
-    # 2.25 um apart in all; then 1.40 um each way, 1.98 um apart in all.
+    # 2.25 um apart in all; 1.40 um each way, 1.98 um apart; 1.206 and 1.608 um,
+    # 2.01 um apart; 1.194 and 1.592 um, 1.99 um apart.
     guard_case("guard_corner_far", licon={"corner": (8.37, 0.69)}).write(folder)
     guard_case("guard_corner_near", licon={"corner": (8.96, 1.04)}).write(folder)
+    guard_case("guard_corner_over", licon={"corner": (9.154, 1.248)}).write(folder)
+    guard_case("guard_corner_under", licon={"corner": (9.166, 1.232)}).write(folder)
 
     # guard ring straps and pin
     guard_case("guard_pin", pin="VSS").write(folder)
