@@ -8,7 +8,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 magicrc_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-sources        := $(wildcard ragcell/*.tcl ragcell/kit/*.tcl) cells/build.tcl
+sources        := $(wildcard ragcell/*.tcl ragcell/kit/*.tcl design/iv/*.tcl) cells/build.tcl
 
 .PHONY: all cells check test signoff signoff-all layout-checks clean
 

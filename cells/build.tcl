@@ -26,7 +26,8 @@ proc mark {cell kind args} {
     dict lappend marks $cell [list $kind {*}[join $args]]
 }
 
-proc write_cell {cell ports extra_ports lines} {
+# subcircuits: {name ports lines} for each, the cell itself last
+proc write_cell {cell subcircuits} {
     global outdir kit_name marks
     load $cell -silent
     select top cell
@@ -34,9 +35,12 @@ proc write_cell {cell ports extra_ports lines} {
 
     set spice [open [file join $outdir spice $cell.spice] w]
     puts $spice "* $cell: written by cells/build.tcl from cells/$kit_name.tcl"
-    puts $spice ".subckt $cell $ports $extra_ports"
-    foreach line $lines { puts $spice $line }
-    puts $spice ".ends $cell"
+    foreach subcircuit $subcircuits {
+        lassign $subcircuit name ports lines
+        puts $spice ".subckt $name $ports"
+        foreach line $lines { puts $spice $line }
+        puts $spice ".ends $name"
+    }
     close $spice
 
     set out [open [file join $outdir marks $cell.marks] w]

@@ -319,15 +319,21 @@ proc ragcell::array {kit args} {
     tap_ring $kit ntap ntapcont $ntap_inner
 
     # pins
+    set pins [dict create]
     foreach net $row_nets {
         lassign [lindex [dict get $bus_rects $net] 0] bx0 by0 bx1 by1
-        pin $kit m2 $net [list $bx1 $by0 [expr {$bx1 - $bus_w}] $by1]
+        set rect [list [expr {$bx1 - $bus_w}] $by0 $bx1 $by1]
+        pin $kit m2 $net $rect
+        dict set pins $net $rect
     }
     lassign $ntap_inner nx0 ny0 nx1 ny1
     set mid [expr {($ny0 + $ny1) / 2.0}]
-    pin $kit m1 $well [list [expr {$nx0 - $tap_w}] [expr {$mid - 0.15}] $nx0 [expr {$mid + 0.15}]]
+    set rect [list [expr {$nx0 - $tap_w}] [expr {$mid - 0.15}] $nx0 [expr {$mid + 0.15}]]
+    pin $kit m1 $well $rect
+    dict set pins $well $rect
 
     return [dict create name $name bbox $nwell_outer core $core ports [list $gate {*}$drains $source $well] \
+                pins $pins \
                 placement $placement]
 }
 

@@ -192,6 +192,23 @@ proc ragcell::via1_at {kit x y} {
     via1 $kit [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
 }
 
+# Via2 with its metal2 and metal3 enclosures, centred on a point. The metal2
+# enclosure is the larger one-direction value on every side.
+proc ragcell::via2_at {kit x y} {
+    set half [expr {[rule $kit via2_size] / 2.0}]
+    set rect [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    paint $kit m2 [grow $rect [rule $kit m2_via2_enc]]
+    paint $kit m3 [grow $rect [rule $kit m3_via2_enc]]
+    paint $kit via2 $rect
+}
+
+# A net name on metal in the edit cell, without a port.
+proc ragcell::net_label {kit role name rect} {
+    paint $kit $role $rect
+    box_um $kit $rect
+    label $name c [layer $kit $role]
+}
+
 # A pin: metal, label and port in the edit cell.
 proc ragcell::pin {kit role name rect} {
     paint $kit $role $rect

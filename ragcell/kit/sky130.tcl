@@ -1,4 +1,7 @@
 # SKY130 layer table for ragcell. Lengths in um.
+# The table is a dict, so it holds no comments. l_extract is what Magic adds
+# to a drawn resistor body to report the model's l; via sizes are Magic's
+# contact areas, the cut with its least enclosure.
 
 ragcell::kit_define sky130 {
     tech      sky130A
@@ -22,10 +25,13 @@ ragcell::kit_define sky130 {
         ptapcont  mvpsc
         ntap      mvnsd
         ntapcont  mvnsc
+        xres      xpolyres
+        xrescont  xpc
     }
 
     device {
         nmos5 {
+            class     mos
             gate      mvnfet
             diff      mvndiff
             diffcont  mvndc
@@ -33,6 +39,15 @@ ragcell::kit_define sky130 {
             polarity  n
             wmin      0.42
             lmin      0.50
+        }
+        xhigh {
+            class     resistor
+            body      xres
+            head      xrescont
+            spice     sky130_fd_pr__res_xhigh_po
+            widths    {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
+            lmin      0.50
+            l_extract 0.16
         }
     }
 
@@ -59,6 +74,11 @@ ragcell::kit_define sky130 {
         m2_via1_enc      0.03
         m2_width         0.14
         m2_space         0.14
+        via2_size        0.28
+        m2_via2_enc      0.045
+        m3_via2_enc      0.025
+        m3_width         0.30
+        m3_space         0.30
         tap_width        0.29
         diff_tap_space   0.38
         tap_nwell_space  0.13
@@ -71,5 +91,9 @@ ragcell::kit_define sky130 {
         dnwell_width     3.00
         pwell_tap_enc    0.00
         dnwell_ring_tap  0.13
+        res_head         2.16
+        res_space        0.21
+        res_diff_space   0.48
+        pin_length       0.50
     }
 }
