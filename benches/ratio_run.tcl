@@ -44,7 +44,7 @@ proc ratio::finish {run} {
     set figures [dict create]
     foreach line [split $output \n] {
         set line [string trim $line]
-        if {[regexp -nocase {^(error|fatal)\b|interrupted due to error|no such vector|^undefined parameter} $line]} {
+        if {[regexp -nocase {^(error|fatal)\y|interrupted due to error|no such vector|^undefined parameter} $line]} {
             lappend errors $line
         }
         if {[regexp {^(\w+) = (\S+)$} $line - name value] && [string is double -strict $value]} {

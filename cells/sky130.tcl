@@ -16,7 +16,7 @@ set path_ladder {-w 0.69 -l 6.34 -segments {1 1 50} -parallel {40 4 1} -rows 2}
 set ladders [list \
     ladder_path  [list {*}$path_ladder -taps {IN n2 n1 A}] \
     ladder_tap8  {-w 1.41 -l 10 -segments {2 2 2 2 2 2 2 2}} \
-    ladder_1_2_4 {-w 0.69 -l 6.34 -segments {1 2 4} -parallel {2 1 1}} \
+    ladder_1_2_4 {-w 1.41 -l 10 -segments {1 2 4} -parallel {2 1 1}} \
 ]
 
 foreach {cell parameters} $arrays {
