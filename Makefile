@@ -10,7 +10,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 magicrc_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 sources        := $(wildcard ragcell/*.tcl ragcell/kit/*.tcl design/iv/*.tcl) cells/build.tcl
 
-.PHONY: all cells check test signoff signoff-all layout-checks clean
+.PHONY: all cells check test signoff signoff-all layout-checks analysis clean
 
 all: signoff
 
@@ -39,6 +39,10 @@ signoff-all: cells layout-checks
 	done; exit $$status
 
 check: cells test signoff-all
+
+analysis: cells
+	PDK_ROOT=$(PDK_ROOT) tclsh design/iv/analysis/req_model.tcl
+	PDK_ROOT=$(PDK_ROOT) tclsh design/iv/analysis/req.tcl
 
 clean:
 	rm -rf build

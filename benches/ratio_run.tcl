@@ -40,6 +40,12 @@ proc ratio::finish {run} {
     puts -nonewline $out $output
     close $out
 
+    dict merge [parse $output] [dict create code $code log $log]
+}
+
+# Errors and "name = number" figures in ngspice's output. Only plain decimal
+# numbers count, so a nan or inf printed by ngspice is no figure.
+proc ratio::parse {output} {
     set errors {}
     set figures [dict create]
     foreach line [split $output \n] {
@@ -47,11 +53,11 @@ proc ratio::finish {run} {
         if {[regexp -nocase {^(error|fatal)\y|interrupted due to error|no such vector|^undefined parameter} $line]} {
             lappend errors $line
         }
-        if {[regexp {^(\w+) = (\S+)$} $line - name value] && [string is double -strict $value]} {
+        if {[regexp {^(\w+) = ([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)$} $line - name value]} {
             dict set figures $name $value
         }
     }
-    dict create code $code errors $errors figures $figures log $log
+    dict create errors $errors figures $figures
 }
 
 proc ratio::simulate {folder title lines} {

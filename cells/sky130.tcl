@@ -33,14 +33,17 @@ foreach {cell parameters} $ladders {
     set layout [ragcell::ladder $kit -name $cell {*}$parameters]
     set netlist [ragcell::ladder_netlist $kit -name $cell {*}$parameters]
     set space [ragcell::rule $kit res_diff_space]
-    set ring [ragcell::grow [dict get $layout bbox] $space]
     mark $cell guard {*}[lmap value [dict get $layout bbox] {format %.3f $value}] VSS
+    mark $cell resistor_dummies
     ragcell::guard $kit -around [dict get $layout bbox] -space $space -pin VSS
     write_cell $cell [list [list $cell [dict get $netlist ports] [dict get $netlist lines]]]
 }
 
 source [file join $root design iv dcpath.tcl]
 set path [iv::dcpath $kit dcpath {-w 20 -l 2 -ratio {1 6}} $path_ladder]
-ragcell::guard $kit -around [dict get $path bbox] -space [ragcell::rule $kit res_diff_space] -pin VSS
+ragcell::guard $kit -around [dict get $path bbox] -pin VSS
 mark dcpath guard {*}[lmap value [dict get $path bbox] {format %.3f $value}] VSS
+mark dcpath centroid n1 n2
+mark dcpath dummies A
+mark dcpath resistor_dummies
 write_cell dcpath [dict get $path netlist]

@@ -16,13 +16,16 @@ NWELL = (64, 20)
 DNWELL = (64, 18)
 PSDM = (94, 20)
 POLY = (66, 20)
+POLY_RESISTOR = (66, 13)
 LICON = (66, 44)
 LI = (67, 20)
 MCON = (67, 44)
 MET1 = (68, 20)
 VIA = (68, 44)
 MET2 = (69, 20)
-LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5)}
+VIA2 = (69, 44)
+MET3 = (70, 20)
+LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
 # Ring licon and mcon cuts come as rows 0.34 um apart, broken only at the
 # corners; a wider gap than 2 um means cuts were left out and the ring is
@@ -97,7 +100,14 @@ def parse_dummies(words):
     return words
 
 
-PARSERS = {"guard": parse_guard, "centroid": parse_centroid, "dummies": parse_dummies}
+def parse_resistor_dummies(words):
+    if words:
+        raise ValueError(f"resistor_dummies takes no arguments, got {len(words)}")
+    return words
+
+
+PARSERS = {"guard": parse_guard, "centroid": parse_centroid, "dummies": parse_dummies,
+           "resistor_dummies": parse_resistor_dummies}
 
 
 def read_marks(path):
@@ -140,6 +150,8 @@ def load_layout(path, cell):
             names = " ".join(top.name for top in tops)
             return None, None, f"{path} has {len(tops)} top cells ({names}) and none is named {cell}"
         tops = named
+    # Nets and devices are traced on the flattened cell, as signoff's LVS sees it.
+    tops[0].flatten(-1, True)
     return layout, tops[0], None
 
 
@@ -176,7 +188,7 @@ class RingNets:
         self.top = top
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.layers = {}
-        stack = (TAP, LICON, LI, MCON, MET1, VIA, MET2)
+        stack = (TAP, LICON, LI, MCON, MET1, VIA, MET2, VIA2, MET3)
         for spec in stack:
             self.layers[spec] = self.l2n.make_layer(layout.layer(*spec), "ring_%d_%d" % spec)
             self.l2n.connect(self.layers[spec])
@@ -378,22 +390,26 @@ class Extraction:
         self.top = top
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         layers = {}
-        for spec in (DIFF, POLY, LICON, LI, MCON, MET1, VIA, MET2):
+        for spec in (DIFF, POLY, LICON, LI, MCON, MET1, VIA, MET2, VIA2, MET3):
             layers[spec] = l2n.make_layer(layout.layer(*spec), "drawn_%d_%d" % spec)
-        gate = layers[DIFF] & layers[POLY]
-        source_drain = layers[DIFF] - layers[POLY]
+        # poly under the resistor marker is a resistor body, not a wire
+        poly = layers[POLY] - l2n.make_layer(layout.layer(*POLY_RESISTOR), "drawn_resistor")
+        gate = layers[DIFF] & poly
+        source_drain = layers[DIFF] - poly
+        l2n.register(poly, "poly")
         l2n.register(gate, "gate")
         l2n.register(source_drain, "source_drain")
         l2n.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"),
-                            {"SD": source_drain, "G": gate, "P": layers[POLY]})
+                            {"SD": source_drain, "G": gate, "P": poly})
 
         # conductor stack
-        stack = [source_drain, layers[LICON], layers[LI], layers[MCON], layers[MET1], layers[VIA], layers[MET2]]
-        for layer in stack + [layers[POLY]]:
+        stack = [source_drain, layers[LICON], layers[LI], layers[MCON], layers[MET1], layers[VIA], layers[MET2],
+                 layers[VIA2], layers[MET3]]
+        for layer in stack + [poly]:
             l2n.connect(layer)
         for lower, upper in zip(stack, stack[1:]):
             l2n.connect(lower, upper)
-        l2n.connect(layers[POLY], layers[LICON])
+        l2n.connect(poly, layers[LICON])
 
         # net names from labels
         for metal, label in LABELS.items():
@@ -508,6 +524,86 @@ def check_dummies(extraction, net):
     return True, f"{len(rows)} row(s), each with a dummy on {net} at both ends"
 
 
+# Resistor dummies
+
+class ResistorStrips:
+    """Poly resistor bodies (poly under the resistor marker) and the nets of their two heads."""
+
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        poly = l2n.make_layer(layout.layer(*POLY), "resistor_poly")
+        marker = l2n.make_layer(layout.layer(*POLY_RESISTOR), "resistor_marker")
+        heads = poly - marker
+        stack = [heads]
+        for spec in (LICON, LI, MCON, MET1, VIA, MET2):
+            stack.append(l2n.make_layer(layout.layer(*spec), "resistor_%d_%d" % spec))
+        for layer in stack:
+            l2n.connect(layer)
+        for lower, upper in zip(stack, stack[1:]):
+            l2n.connect(lower, upper)
+        l2n.extract_netlist()
+        self.l2n = l2n
+        self.heads = heads
+        self.bodies = (drawn(layout, top, POLY) & drawn(layout, top, POLY_RESISTOR)).merged()
+
+    def ends(self, body):
+        """Nets at the two heads of a body, probed just past its ends along its length."""
+        box = body.bbox()
+        step = 1
+        if box.height() >= box.width():
+            points = (db.Point(box.center().x, box.bottom - step), db.Point(box.center().x, box.top + step))
+        else:
+            points = (db.Point(box.left - step, box.center().y), db.Point(box.right + step, box.center().y))
+        return [self.l2n.probe_net(self.heads, point) for point in points]
+
+    def rows(self):
+        """Bodies side by side across their length, each row in order across it."""
+        boxes = [polygon.bbox() for polygon in self.bodies.each()]
+        rows = []
+        for box in sorted(boxes, key=lambda box: (box.bottom, box.left)):
+            vertical = box.height() >= box.width()
+            for row in rows:
+                other = row[0]
+                if vertical and other.height() >= other.width() \
+                        and box.bottom < other.top and other.bottom < box.top:
+                    row.append(box)
+                    break
+                if not vertical and other.height() < other.width() \
+                        and box.left < other.right and other.left < box.right:
+                    row.append(box)
+                    break
+            else:
+                rows.append([box])
+        for row in rows:
+            row.sort(key=(lambda box: box.left) if row[0].height() >= row[0].width() else (lambda box: box.bottom))
+        return rows
+
+
+def check_resistor_dummies(layout, top):
+    strips = ResistorStrips(layout, top)
+    rows = strips.rows()
+    if not rows:
+        return False, "no poly resistor body (poly under the resistor marker), so there is no dummy to check"
+    problems = []
+    for row in rows:
+        first, last = row[0], row[-1]
+        place = (f"row of {len(row)} at {point_text(microns(layout, first.left), microns(layout, first.bottom))}")
+        if len(row) < 3:
+            problems.append(f"{place}: too short to hold two dummies and a resistor")
+            continue
+        for side, box in (("first", first), ("last", last)):
+            low, high = strips.ends(db.Polygon(box))
+            if low is None or high is None:
+                problems.append(f"{place}: {side} body has a head on no net")
+            elif low.cluster_id != high.cluster_id:
+                problems.append(f"{place}: {side} body is not shorted, so it is no dummy")
+    if problems:
+        return False, "; ".join(problems)
+    return True, f"{len(rows)} row(s) of resistor bodies, each with a shorted dummy at both ends"
+
+
 # Cells
 
 def check_cell(report, cell, gds_path, marks_path):
@@ -536,6 +632,8 @@ def check_cell(report, cell, gds_path, marks_path):
         try:
             if mark.kind == "guard":
                 ok, message = check_guard(layout, top, *mark.arguments)
+            elif mark.kind == "resistor_dummies":
+                ok, message = check_resistor_dummies(layout, top)
             else:
                 if extraction is None:
                     extraction = Extraction(layout, top)

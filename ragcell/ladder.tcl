@@ -239,7 +239,15 @@ proc ragcell::ladder {kit args} {
         incr row
     }
     if {[llength $plan_rows] == 2} {
-        set column [expr {$columns - 2}]
+        set ends {}
+        foreach entries $plan_rows {
+            set units [lsearch -all -index 0 $entries unit]
+            lappend ends [expr {$columns - [llength $entries] + [lindex $units end]}]
+        }
+        if {[lindex $ends 0] != [lindex $ends 1]} {
+            error "ragcell: ladder $name: the rows end in columns $ends and cannot be linked"
+        }
+        set column [lindex $ends 0]
         lassign [dict get $pads 0,$column,top] px0 py0 px1 -
         lassign [dict get $pads 1,$column,bottom] - - - py1
         paint $kit m1 [list $px0 $py0 $px1 $py1]

@@ -260,6 +260,44 @@ namespace eval ::layout_checks {
         lines dummies_no_left
     } -match glob -result {FAIL dummies_no_left dummies A: row * left end device * is not a dummy on A*}
 
+    # resistor dummies
+
+    test layout_checks-resistor-1 {a ladder row with a shorted strip at each end passes} -body {
+        lines resistor_both
+    } -result {pass resistor_both resistor_dummies: 1 row(s) of resistor bodies, each with a shorted dummy at both ends}
+
+    test layout_checks-resistor-2 {two rows, each with both dummies, pass} -body {
+        lines resistor_two_rows
+    } -match glob -result {pass resistor_two_rows resistor_dummies: 2 row(s)*}
+
+    test layout_checks-resistor-3 {a row without its left dummy fails} -body {
+        lines resistor_no_left
+    } -match glob -result {FAIL resistor_no_left resistor_dummies: row of 4 * first body is not shorted*}
+
+    test layout_checks-resistor-4 {a row without its right dummy fails} -body {
+        lines resistor_no_right
+    } -match glob -result {FAIL resistor_no_right resistor_dummies: row of 4 * last body is not shorted*}
+
+    test layout_checks-resistor-5 {the second row without its right dummy fails, the first passing} -body {
+        lines resistor_second_row
+    } -match glob -result {FAIL resistor_second_row resistor_dummies: row of 4 at (0.000, 12.080): last body*}
+
+    test layout_checks-resistor-6 {a dummy with a head missing fails} -body {
+        lines resistor_headless
+    } -match glob -result {FAIL resistor_headless resistor_dummies: * first body has a head on no net}
+
+    test layout_checks-resistor-7 {a row of two strips cannot hold dummies and a resistor} -body {
+        lines resistor_short_row
+    } -match glob -result {FAIL resistor_short_row resistor_dummies: row of 2 * too short*}
+
+    test layout_checks-resistor-8 {a cell with no resistor body fails} -body {
+        lines resistor_none
+    } -match glob -result {FAIL resistor_none resistor_dummies: no poly resistor body*}
+
+    test layout_checks-resistor-9 {the mark takes no arguments} -body {
+        lines resistor_garbled
+    } -match glob -result {FAIL resistor_garbled marks: line 2: cannot parse 'resistor_dummies A'*}
+
     # command line
 
     test layout_checks-command-1 {a folder with failures exits 1 after a closing count} -body {
@@ -313,14 +351,27 @@ namespace eval ::layout_checks {
               checked (make cells builds them)"
     }
 
-    test layout_checks-built-1 {every built cell passes guard ring, centroid and dummies} -constraints {
+    # the checks each kind of built cell must pass
+    variable built_checks {
+        mn_array_* {"guard ring" centroid dummies}
+        ladder_*   {"guard ring" resistor_dummies}
+        dcpath     {"guard ring" centroid dummies resistor_dummies}
+    }
+
+    test layout_checks-built-1 {every built cell passes the checks of its kind} -constraints {
         builtCells
     } -body {
+        variable built_checks
         lassign [run $check $built] status output
         set missing {}
         foreach gds [lsort [glob -nocomplain -directory [file join $built gds] *.gds]] {
             set cell [file rootname [file tail $gds]]
-            foreach label {"guard ring" centroid dummies} {
+            set labels {}
+            foreach {pattern checks} $built_checks {
+                if {[string match $pattern $cell]} { set labels $checks; break }
+            }
+            if {![llength $labels]} { lappend missing "$cell (no kind)" }
+            foreach label $labels {
                 if {![regexp -line "^pass $cell $label" $output]} { lappend missing "$cell $label" }
             }
         }

@@ -18,7 +18,7 @@ lassign [magic_run [file join $root tests cases magic_params.tcl]] code output
 set cases [dict create]
 foreach line [split $output \n] {
     if {[regexp {^CASE (\S+) (.*)$} $line - name rest]} { dict set cases $name $rest }
-    if {[regexp {^(HOST|GOOD|SMALL|NTAP) (.*)$} $line - name rest]} { dict append cases $name "$rest " }
+    if {[regexp {^(HOST|GOOD|SMALL|NTAP|LADDER) (.*)$} $line - name rest]} { dict append cases $name "$rest " }
 }
 
 proc case {name} {
@@ -34,6 +34,9 @@ foreach {name pattern} {
     length_small   {code=1 new={} message={*-l = 0.45 is below the minimum 0.5*}}
     type_unknown   {code=1 new={} message={*unknown device type 'pfet'*}}
     kit_unknown    {code=1 new={} message={*unknown kit 'nokit'*}}
+    ladder_width   {code=1 new={} message={*-w 0.5 is not one of the fixed widths*}}
+    ladder_zero    {code=1 new={} message={*-segments {1 0} holds 0*}}
+    ladder_kit     {code=1 new={} message={*unknown kit 'nokit'*}}
     guard_kind     {code=1 new={} message={*-kind 'nwell'*}}
     guard_space    {code=1 new={} message={*-space = 0.1 is below*}}
     guard_around   {code=1 new={} message={*must be a rectangle*}}
@@ -54,6 +57,10 @@ test magic-good {a good array and ring draw clean with all pins} -body {
 test magic-small {a minimum-size array (0.42/0.5 fingers) draws clean} -body {
     string trim [case SMALL]
 } -result {drc=0 painted=1}
+
+test magic-ladder {a two-row ladder with a guard ring draws clean with its taps as pins} -body {
+    string trim [case LADDER]
+} -result {drc=0 painted=1 ports={P Q R S VSS}}
 
 test magic-ntap {an n-tap guard ring in its own n-well draws clean} -body {
     string trim [case NTAP]

@@ -263,4 +263,118 @@ test rect-2 {grow by a negative amount shrinks} -body {
     ragcell::grow {0 0 10 4} -1
 } -result {1 1 9 3}
 
+# ladder parameters
+
+set ladder_good {-name ladder -w 0.69 -l 6.34 -segments {1 1 50} -parallel {40 4 1} -taps {IN n2 n1 A} -rows 2}
+
+proc ladder_error {args} {
+    global kit
+    if {![catch {ragcell::ladder_plan $kit $args} message]} {
+        return "no error"
+    }
+    return $message
+}
+
+# strips per row as unit and dummy counts, and the nets at each row's ends
+proc ladder_rows {args} {
+    global kit
+    set plan [ragcell::ladder_plan $kit $args]
+    lmap row [dict get $plan plan_rows] {
+        list [llength [lsearch -all -index 0 $row unit]] [llength [lsearch -all -index 0 $row dummy]] \
+            [lindex $row 0] [lindex $row end]
+    }
+}
+
+test ladder-1 {the DC path's ladder splits into two rows of 47 units} -body {
+    ladder_rows {*}$ladder_good
+} -result {{47 2 {dummy IN IN} {dummy node5 node5}} {47 2 {dummy A A} {dummy node5 node5}}}
+
+test ladder-2 {the first row ends on its top side and the second starts facing it} -body {
+    set rows [dict get [ragcell::ladder_plan $kit $ladder_good] plan_rows]
+    list [lindex $rows 0 end-1] [lindex $rows 1 end-1]
+} -result {{unit node4 node5} {unit node5 node6}}
+
+test ladder-3 {one row holds every strip with a dummy at each end} -body {
+    ladder_rows -name ladder -w 1.41 -l 10 -segments {2 2}
+} -result {{4 2 {dummy T0 T0} {dummy T2 T2}}}
+
+test ladder-4 {a width that is not one of the kit's fixed widths} -body {
+    ladder_error -name ladder -w 0.5 -l 6.34 -segments {1 1}
+} -match glob -result {*-w 0.5 is not one of the fixed widths of xhigh (0.35 0.69 1.41 2.85 5.73)*}
+
+test ladder-5 {zero segments in a section} -body {
+    ladder_error -name ladder -w 0.69 -l 6.34 -segments {1 0 2}
+} -match glob -result {*-segments {1 0 2} holds 0; every section needs at least one segment*}
+
+test ladder-6 {zero strips in parallel} -body {
+    ladder_error -name ladder -w 0.69 -l 6.34 -segments {1 1} -parallel {2 0}
+} -match glob -result {*-parallel {2 0} holds 0*}
+
+test ladder-7 {no sections} -body {
+    ladder_error -name ladder -w 0.69 -l 6.34 -segments {}
+} -match glob -result {*-segments is empty*}
+
+test ladder-8 {a fractional segment count} -body {
+    ladder_error -name ladder -w 0.69 -l 6.34 -segments {1 2.5}
+} -match glob -result {*-segments {1 2.5} holds '2.5', which is not an integer*}
+
+test ladder-9 {one parallel count for each section} -body {
+    ladder_error -name ladder -w 0.69 -l 6.34 -segments {1 1} -parallel {2}
+} -match glob -result {*-parallel {2} must give one count for each of the 2 sections*}
+
+test ladder-10 {one tap at each end of every section} -body {
+    ladder_error -name ladder -w 0.69 -l 6.34 -segments {1 1} -taps {A B}
+} -match glob -result {*-taps {A B} must name 3 nets*}
+
+test ladder-11 {taps and substrate must differ} -body {
+    ladder_error -name ladder -w 0.69 -l 6.34 -segments {1 1} -taps {A B VSS}
+} -match glob -result {*must differ*}
+
+test ladder-12 {a tap may not take an inner node's name} -body {
+    ladder_error -name ladder -w 0.69 -l 6.34 -segments {1 1} -taps {A node1 B}
+} -match glob -result {*'node1' clashes with the ladder's inner node names*}
+
+test ladder-13 {length just below the kit's minimum} -body {
+    ladder_error -name ladder -w 0.69 -l 0.495 -segments {1 1}
+} -match glob -result {*-l = 0.495 is below the minimum 0.5*}
+
+test ladder-14 {length at the minimum passes} -body {
+    ladder_error -name ladder -w 0.69 -l 0.5 -segments {1 1}
+} -result {no error}
+
+test ladder-15 {three rows are refused} -body {
+    ladder_error -name ladder -w 0.69 -l 6.34 -segments {2 2} -rows 3
+} -match glob -result {*-rows 3: a ladder is drawn in one or two rows*}
+
+test ladder-16 {two rows need two groups in series} -body {
+    ladder_error -name ladder -w 0.69 -l 6.34 -segments {1} -parallel {4} -rows 2
+} -match glob -result {*-rows 2 needs at least two groups in series, the ladder has 1*}
+
+test ladder-17 {a transistor type is no resistor} -body {
+    ladder_error -name ladder -type nmos5 -w 0.69 -l 6.34 -segments {1 1}
+} -match glob -result {*-type nmos5 is a mos, not a resistor*}
+
+test ladder-18 {an unknown kit is refused before any plan} -body {
+    ragcell::ladder_plan [ragcell::kit nokit] $ladder_good
+} -returnCodes error -result {ragcell: unknown kit 'nokit'}
+
+test ladder-19 {off-grid length} -body {
+    ladder_error -name ladder -w 0.69 -l 6.342 -segments {1 1}
+} -match glob -result {*-l 6.342 must lie on the 0.005 um grid*}
+
+test ladder-netlist-1 {a ladder of three two-strip sections, serpentine with dummies} -body {
+    dict get [ragcell::ladder_netlist $kit -name ladder -w 0.69 -l 6.34 -segments {2 2 2} -taps {A B C D}] lines
+} -result {{XRDUMMY1 A A VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.34} {XR1 node1 A VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.34} {XR2 node1 B VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.34} {XR3 node3 B VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.34} {XR4 node3 C VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.34} {XR5 node5 C VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.34} {XR6 node5 D VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.34} {XRDUMMY2 D D VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.34}}
+
+test ladder-netlist-2 {the DC path's ladder: 40, 4 and 50 units between its taps} -body {
+    set lines [dict get [ragcell::ladder_netlist $kit {*}$ladder_good] lines]
+    set counts [dict create]
+    foreach line $lines {
+        lassign $line label top bottom
+        if {[string match XRDUMMY* $label]} { dict incr counts dummy; continue }
+        dict incr counts [lsort [list $top $bottom]]
+    }
+    list [dict get $counts {IN n2}] [dict get $counts {n1 n2}] [dict get $counts dummy] [dict size $counts]
+} -result {40 4 4 53}
+
 cleanupTests

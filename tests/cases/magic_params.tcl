@@ -27,6 +27,10 @@ attempt length_small   {ragcell::array $kit -name bad4 -w 10 -l 0.45 -ratio {1 6
 attempt type_unknown   {ragcell::array $kit -name bad5 -type pfet -w 10 -l 1 -ratio {1 6}}
 attempt kit_unknown    {ragcell::array [ragcell::kit nokit] -name bad6 -w 10 -l 1 -ratio {1 6}}
 
+attempt ladder_width   {ragcell::ladder $kit -name bad7 -w 0.5 -l 6.34 -segments {1 1}}
+attempt ladder_zero    {ragcell::ladder $kit -name bad8 -w 0.69 -l 6.34 -segments {1 0}}
+attempt ladder_kit     {ragcell::ladder [ragcell::kit nokit] -name bad9 -w 0.69 -l 6.34 -segments {1 1}}
+
 load host -silent
 attempt guard_kind     {ragcell::guard $kit -around {0 0 10 10} -kind nwell}
 attempt guard_space    {ragcell::guard $kit -around {0 0 10 10} -space 0.1}
@@ -55,6 +59,17 @@ attempt minimum_length {set small [ragcell::array $kit -name small -w 0.84 -l 0.
 load small -silent
 ragcell::guard $kit -around [dict get $small bbox]
 drawn SMALL small
+
+attempt good_ladder    {set ladder [ragcell::ladder $kit -name ladder -w 0.69 -l 6.34 \
+                            -segments {1 1 4} -parallel {4 1 1} -taps {P Q R S} -rows 2]}
+load ladder -silent
+ragcell::guard $kit -around [dict get $ladder bbox] -space [ragcell::rule $kit res_diff_space]
+drawn LADDER ladder
+set ports {}
+for {set label [port first]} {$label != -1} {set label [port $label next]} {
+    lappend ports [port $label name]
+}
+puts "LADDER ports={[lsort $ports]}"
 
 load ntap_ring -silent
 ragcell::guard $kit -around {0 0 8 6} -kind ntap -pin NW

@@ -13,6 +13,7 @@ DNWELL = (64, 18)
 PSDM = (94, 20)
 NSDM = (93, 44)
 POLY = (66, 20)
+POLY_RESISTOR = (66, 13)
 LICON = (66, 44)
 LI = (67, 20)
 MCON = (67, 44)
@@ -241,6 +242,55 @@ def row_case(name, units, marks, **row):
     return sketch
 
 
+# resistor rows: vertical strips with a contact head at each end
+STRIP_WIDTH = 0.69
+STRIP_PITCH = 0.9
+STRIP_BODY = 4.0
+STRIP_HEAD = 2.16
+
+
+def resistor_row(sketch, y, strips, headless=None):
+    """strips: (bottom net, top net) from left to right; a strip with one net
+    on both ends is a dummy, shorted by metal1 over its body. Heads of one
+    net next to each other are joined on li. headless: index of a strip
+    drawn without its bottom head."""
+    top = y + STRIP_HEAD + STRIP_BODY
+    for index, (bottom_net, top_net) in enumerate(strips):
+        x = index * STRIP_PITCH
+        poly_bottom = y + STRIP_HEAD if index == headless else y
+        sketch.box(POLY, x, poly_bottom, x + STRIP_WIDTH, top + STRIP_HEAD)
+        sketch.box(POLY_RESISTOR, x, y + STRIP_HEAD - 0.08, x + STRIP_WIDTH, top + 0.08)
+        for head_y, net in ((y, bottom_net), (top, top_net)):
+            if index == headless and head_y == y:
+                continue
+            sketch.box(LICON, x + 0.25, head_y + 0.08, x + 0.44, head_y + STRIP_HEAD - 0.08)
+            sketch.box(LI, x, head_y, x + STRIP_WIDTH, head_y + STRIP_HEAD)
+            if index + 1 < len(strips) and strips[index + 1][0 if head_y == y else 1] == net:
+                sketch.box(LI, x, head_y + 0.5, x + STRIP_PITCH + STRIP_WIDTH, head_y + 1.5)
+        if bottom_net == top_net:
+            for head_y in (y, top):
+                sketch.box(MCON, x + 0.26, head_y + 1.0, x + 0.43, head_y + 1.17)
+            sketch.box(MET1, x + 0.2, y + 0.9, x + 0.49, top + 1.27)
+
+
+def ladder_strips(dummies=(True, True)):
+    strips = [("A", "N1"), ("N2", "N1"), ("N2", "B")]
+    if dummies[0]:
+        strips.insert(0, ("A", "A"))
+    if dummies[1]:
+        strips.append(("B", "B"))
+    return strips
+
+
+def resistor_case(name, rows, marks=("resistor_dummies",), **row):
+    sketch = Sketch(name)
+    for index, strips in enumerate(rows):
+        resistor_row(sketch, index * 10.0, strips, **row)
+    for line in marks:
+        sketch.mark(line)
+    return sketch
+
+
 # Cases
 
 def write_cases(folder):
@@ -332,6 +382,17 @@ def write_cases(folder):
     row_case("dummies_both", ["D1", "D2", "D2", "D1"], ["dummies A"]).write(folder)
     row_case("dummies_no_right", ["D1", "D2", "D2", "D1"], ["dummies A"], right_dummy=False).write(folder)
     row_case("dummies_no_left", ["D1", "D2", "D2", "D1"], ["dummies A"], left_dummy=False).write(folder)
+
+    # resistor dummies
+    resistor_case("resistor_both", [ladder_strips()]).write(folder)
+    resistor_case("resistor_no_left", [ladder_strips((False, True))]).write(folder)
+    resistor_case("resistor_no_right", [ladder_strips((True, False))]).write(folder)
+    resistor_case("resistor_second_row", [ladder_strips(), ladder_strips((True, False))]).write(folder)
+    resistor_case("resistor_two_rows", [ladder_strips(), ladder_strips()]).write(folder)
+    resistor_case("resistor_headless", [ladder_strips()], headless=0).write(folder)
+    resistor_case("resistor_short_row", [[("A", "A"), ("B", "B")]]).write(folder)
+    resistor_case("resistor_none", []).write(folder)
+    resistor_case("resistor_garbled", [ladder_strips()], marks=("resistor_dummies A",)).write(folder)
 
 
 def main():
