@@ -39,7 +39,7 @@ Findings on the plan
      - serious
      - With bodies on VSS, V_SB moves as A follows IN, the path current falls, and the path is about -6.7 kOhm at 300 uA. The gain rises 5 to 11 dB and below A = 21.5 the TIA is unstable. The same body effect adds about 0.2 V of path drop
      - MN1 and MN2 in an isolated p-well tied to A, in deep n-well on SKY130. SG13G2 shows its own isolation before its converter is drawn
-     - Built: ``ragcell::array`` draws the isolated p-well on A, and LVS of every array cell in ``prims_sky130`` matches with the bodies on A. The fault ``no_isolation`` (no deep n-well) must fail LVS, where A and VSS short. Not built yet: tz_change at 300 uA on all corners, and the path-impedance probe with and without the tie
+     - Built: ``ragcell::array`` draws the isolated p-well on A, and LVS of every array cell and of ``dcpath`` in ``prims_sky130`` matches with the bodies on A. The fault ``no_isolation`` (no deep n-well) must fail LVS, where A and VSS short. The path-impedance probe is recorded once (Body effect of the bootstrapped DC path, first table, tt and 27 C on the schematic): at 300 uA with A following IN at 0.97 the path is +57.5 kOhm with the bodies on A and -6.56 kOhm with them on VSS (1.73 and 1.71 kOhm with A held), and a hand model of the same equations agrees within 1%. ``tests/r4_variant.test`` keeps the bodies-on-VSS netlist in step with the built one. Not built yet: tz_change at 300 uA on all corners
    * - R5
      - Rf of 150 kOhm misses tz_midband on SG13G2
      - serious
@@ -57,19 +57,19 @@ Findings on the plan
      - minor
      - Rf/(1+A) is 4.84 kOhm at A = 30, not 3 kOhm, so bootstrap leakage is 0.67 dB and the total about 1.0 dB
      - Budget corrected, tracking error carried as its own line (4.9% or less at ss_m40)
-     - Not built yet: tz_change
+     - Not built yet: tz_change. The drawn path is 1.735 kOhm at 300 uA (R4 study), not 1.8 kOhm, which puts the leakage at 0.70 dB
    * - R8
      - The dc_shift budget assumed a 1.2 V swing of A
      - minor
      - The path drop is 1.43 V at tt and up to 1.75 V at ss_m40, so the shift is about 45 mV at a loop gain of 40
      - Budget corrected
-     - Not built yet: dc_shift
+     - Not built yet: dc_shift. The drawn path drops 1.457 V at 300 uA (tt_27) and 1.569 V at ss_m40 on the extracted netlist, about 1.64 V with the resistors' temperature coefficient applied by hand (finding R11); row ``path_drop`` holds it to 1.75 V
    * - R9
      - CI time is unproven
      - minor
      - 174 decks per converter configuration at 5 s each is 14.5 minutes in series, against 60 minutes for all of CI
      - Each issue that adds runs measures the whole CI time
-     - ``doc/ci_time.md``, measured on this machine for the primitives
+     - The CI time note (CI time), measured on this machine for the primitives
 
 Findings from the built cells
 -----------------------------
@@ -90,6 +90,12 @@ Findings from the built cells
      - With a 10/1 unit the ratio error of ``mn_array_1_6`` reached 5.39% in one of 40 Monte Carlo samples (sigma 2.1%), over the 5% that the path's headroom allows. The kit's threshold mismatch predicts 1.9%, so the miss is the device area, not the bench
      - Unit grown to 20/2, which keeps W/L and the bias and quarters the mismatch variance. MN1's gate-source voltage at 43 uA rises by 20 mV, against about 0.25 V of headroom margin at ss_m40
      - Rows ``ratio_1_6_err`` (9 corners) and ``ratio_1_6_err_mismatch`` (40 samples) in ``prims_sky130``: worst sample now 2.61%. The fault ``mn2_four_units`` must fail the corner row
+   * - R11
+     - ngspice applies no temperature coefficient to the kit's res_xhigh_po
+     - serious
+     - The model writes the body as r = {expression of the voltage across it}, and ngspice applies the card's tc1 (-2.47e-3 per K) and tc2 to no such resistor. One 20 kOhm unit reads 19958 Ohm at -40 C and 19950 Ohm at 85 C, where the card gives +17% and -14%. The -40 and 85 C corners therefore see no change in R1, R2, R3 or Rf. The plan's 0.785 for res_xhigh_po low at 85 C (R5) can only come from the card
+     - Temperature enters res_xhigh_po by hand: ``design/studies/res_tc.tcl`` scales the sheet resistance by the card's coefficients in a copy of the kit's parameter file and reruns a bench. Rf must be sized from the card's value at 85 C, not from the ff_85 corner run
+     - The path drop at 300 uA with the card's coefficient (DC path cell, Temperature coefficient): ss_m40 1.631 V on the schematic against 1.560 V as modelled, inside the 1.75 V of ``path_drop``. Not built yet: the same correction for Rf in iv_sky130 (tz_midband at 85 C)
 
 Cases from the second review
 ----------------------------
@@ -124,4 +130,4 @@ These came from a second reading of the plan and the specification. Each held fo
      - Matching rows pass for a layout that is not common-centroid
      - A recipe that draws A A B B in place of A B B A is DRC and LVS clean, the corner benches see identical models on both sides, and the kits' mismatch is random per device and ignores position. A linear gradient then becomes a ratio error that nothing measures. In ``design/studies/centroid_gradient.sp`` (tt, 27 C, 43 uA in MN1) a threshold gradient of 0.1 mV/um moves the 1:6 ratio by -0.62% with the units side by side (A B B B B B B) and by under 0.001% in the drawn order (B B B A B B B); at 0.5 mV/um the figures are -3.1% and 0.01%
      - The GDS is checked for a shared centroid of every matched group and for a dummy at both ends of every row. Ratio and offset rows carry Monte Carlo samples
-     - Built for the ratioed arrays: ``checks/layout_checks.py`` reads each GDS with its recipe marks and fails on a centroid offset or a missing end dummy. The faults ``sequential_placement`` and ``no_end_dummies`` must fail it. The ratio rows run 40 Monte Carlo samples. Mirrors, pairs and capacitor arrays are not built yet and will take the same marks
+     - Built for the ratioed arrays and the ladders: ``checks/layout_checks.py`` reads each GDS with its recipe marks and fails on a centroid offset, a missing end dummy, or a resistor row without a shorted strip at each end. The faults ``sequential_placement``, ``no_end_dummies`` and ``no_ladder_dummies`` must fail it. The ratio and ladder share rows run 40 Monte Carlo samples. Mirrors, pairs and capacitor arrays are not built yet and will take the same marks

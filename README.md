@@ -7,6 +7,7 @@ ragcell is a Tcl library, run inside Magic 8.3, that draws the analog layout pri
 | Procedure | Draws |
 |---|---|
 | `ragcell::array` | a ratioed array of unit devices, placed point-symmetrically so that every device shares one centroid, with a dummy finger at each end of every row, in an isolated p-well on its own source pin |
+| `ragcell::ladder` | a tapped res_xhigh_po ladder of equal unit segments, sections in series and parallel, a shorted dummy strip at each end of each row, in one or two rows |
 | `ragcell::guard` | a p-tap (or n-tap) ring around a region, on a pin of its own |
 
 The SKY130 recipe (`cells/sky130.tcl`) makes these cells from the same parameters for the layout and the netlist:
@@ -17,8 +18,12 @@ The SKY130 recipe (`cells/sky130.tcl`) makes these cells from the same parameter
 | `mn_array_2_2` | 1:1, four units | 10/2 um | B A A B |
 | `mn_array_2_2r2` | 1:1, cross-coupled in two rows | 10/2 um | A B / B A |
 | `mn_array_2_6` | 1:3 | 5/2 um | B B B A A B B B |
+| `ladder_path` | R3, R2, R1 of the DC path: 40 in parallel, 4 in parallel, 50 in series | 0.69 x 6.34 um, 20 kOhm | two rows of 47 |
+| `ladder_tap8` | eight steps of two units | 1.41 x 10 um, 14.8 kOhm | one row |
+| `ladder_1_2_4` | sections of 1/2, 2 and 4 units | 1.41 x 10 um | one row |
+| `dcpath` | the DC path: `mn_array_1_6`'s array and `ladder_path`'s ladder, routed and guarded | | array left, ladder right |
 
-The plan's 10/1 unit missed the 5% ratio limit in the Monte Carlo; `doc/ratio.md` gives the figures and why the unit is 20/2.
+The plan's 10/1 unit missed the 5% ratio limit in the Monte Carlo; the note on the current ratio of the arrays gives the figures and why the unit is 20/2. The DC path cell's note gives its values, the drop at 300 uA on the schematic and the extracted netlist, and the resistors' missing temperature coefficient in simulation.
 
 Every array cell has these pins:
 
@@ -30,7 +35,9 @@ Every array cell has these pins:
 | NW | n-tap ring of the deep n-well, tied to VDD by the user |
 | VSS | substrate guard ring, the only substrate tie |
 
-The bodies sit on A because the converter bootstraps A: with the bodies on VSS the path's current would fall as A rises, and the DC path would become a negative resistance (finding R4 of the design review).
+The bodies sit on A because the converter bootstraps A: with the bodies on VSS the path's current would fall as A rises, and the DC path would become a negative resistance (finding R4 of the design review, measured at -6.56 kOhm in the R4 study).
+
+A ladder cell has its taps as pins on metal2 at its edge, and VSS on its guard ring. `dcpath` has the pins IN, A, NW and VSS, and the probe nets n1 and n2 labelled in its top cell.
 
 ## Commands
 
@@ -41,14 +48,16 @@ make check    # unit tests, the build, and signoff run on every configuration
 
 `make check` is what `.ci/run` calls. Both need the tools listed below; `.ci/run` installs the Debian packages it uses.
 
+`make analysis` prints Req(I) of the DC path by equations (3) to (5) of the combined-compensation paper beside the path bench (tt, 27 C). The studies under `design/studies/` run once outside CI: `tclsh design/studies/r4_body.tcl` (path impedance with the bodies on A and on VSS) and `tclsh design/studies/res_tc.tcl` (path drop with res_xhigh_po's temperature coefficient applied by hand).
+
 ## Tools
 
 | Tool | Use |
 |---|---|
 | Magic 8.3 | draws the cells (`cells/build.tcl`), with the kit's magicrc from `$PDK_ROOT` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows over corners and Monte Carlo. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on `signoff/pending` |
-| KLayout Python (`$PYTHON_EXE`) | the project's own layout checks (`checks/layout_checks.py`): guard ring, common centroid, end dummies |
-| ngspice 45 | benches, through signoff, and the hand-calculation comparison |
+| KLayout Python (`$PYTHON_EXE`) | the project's own layout checks (`checks/layout_checks.py`): guard ring, common centroid, end dummies of transistor rows and resistor rows |
+| ngspice 45 | benches, through signoff, the hand-calculation comparisons and the studies |
 | tclsh with tcltest | unit tests (`tests/run.tcl`, last line `N passed, N failed`) |
 
 The PDK is read from `$PDK_ROOT` (default `/opt/pdk`).
@@ -59,6 +68,8 @@ The PDK is read from `$PDK_ROOT` (default `/opt/pdk`).
 ragcell/      the package: core helpers, kit tables, procedures
 cells/        recipes per kit and the runner that writes GDS, netlists and marks
 checks/       the project's own layout checks
+design/iv/    the converter: the DC path's layout procedure, analysis/ (Req by hand)
+design/studies/  one-off studies: centroid gradient, R4 body effect, resistor temperature coefficient
 benches/      ngspice decks
 signoff/      configurations, the copied limits, the pending list
 tests/        unit tests, cases/ (inputs we write), faults/ (planted bugs)
