@@ -26,12 +26,29 @@ proc mark {cell kind args} {
     dict lappend marks $cell [list $kind {*}[join $args]]
 }
 
+# Magic notes what it had to mend while writing GDS as feedback; print each
+# note into the build log, since Magic itself only counts them.
+proc report_feedback {cell} {
+    global outdir
+    if {![feedback count]} return
+    set path [file join $outdir $cell.feedback]
+    feedback save $path
+    set stream [open $path]
+    foreach line [split [read $stream] \n] {
+        if {[regexp {^feedback add "([^"]*)"} $line - text]} { puts "build: $cell: Magic: $text" }
+    }
+    close $stream
+    file delete $path
+    feedback clear
+}
+
 # subcircuits: {name ports lines} for each, the cell itself last
 proc write_cell {cell subcircuits} {
     global outdir kit_name marks
     load $cell -silent
     select top cell
     gds write [file join $outdir gds $cell.gds]
+    report_feedback $cell
 
     set spice [open [file join $outdir spice $cell.spice] w]
     puts $spice "* $cell: written by cells/build.tcl from cells/$kit_name.tcl"

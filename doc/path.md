@@ -39,7 +39,7 @@ Magic reports "parent and child disagree on CIF" for the HVI layer along the arr
 
 The bench `path` forces 10 nA, 100 nA, 1 uA, 10 uA, 100 uA and 300 uA into IN with A held at 0.6 V and NW at 3 V, and prints the drop from IN to A at each point, with the voltages n1 - A and n2 - n1. The row `path_drop` holds the drop at 300 uA to 1.75 V at every corner and in each of 40 mismatch samples. The DC loop has 1.85 V for the drop, between IN at VREF (2.2 V) and the buffer's lowest output (0.35 V), and the remaining 0.1 V is kept for the buffer's tracking error and VREF's spread.
 
-The extracted netlist has wire resistance (`parasitics = "rc"` for this cell), because the metal3 tracks carry the full 300 uA next to a 500 Ohm R3. Schematic and extracted side by side, from `signoff sim signoff/prims_sky130.toml path` with and without `--schematic` at commit accfb67:
+The extracted netlist has wire resistance (`parasitics = "rc"` for this cell), because the metal3 tracks carry the full 300 uA next to a 500 Ohm R3. Schematic and extracted side by side, from `signoff sim signoff/prims_sky130.toml path` with and without `--schematic` at commit 2312ec8:
 
 | Point | Schematic drop, tt_27 | Extracted drop, tt_27 | Req, extracted |
 |---|---|---|---|
@@ -80,7 +80,7 @@ The kit's res_xhigh_po body is written as r = {expression of the voltage across 
 | ss_m40 | x1.172 | 1.6314 V | +71.1 mV |
 | ff_85 | x0.862 | 1.2943 V | -42.4 mV |
 
-With the coefficient and the 9 mV of extraction, ss_m40 reaches about 1.64 V, still 0.11 V inside the 1.75 V limit. The figures are from commit accfb67. The same gap matters more for Rf, which the converter draws in res_xhigh_po and which sets the transimpedance directly, so the design review carries it as finding R11.
+With the coefficient and the 9 mV of extraction, ss_m40 reaches about 1.64 V, still 0.11 V inside the 1.75 V limit. The figures are from commit 2312ec8. The same gap matters more for Rf, which the converter draws in res_xhigh_po and which sets the transimpedance directly, so the design review carries it as finding R11.
 
 ## Checks
 

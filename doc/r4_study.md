@@ -60,7 +60,7 @@ The consequences follow the review. At A = 30 the TIA's input is Rf/(1 + A) = 4.
 
 ## Running it
 
-From the repository root, at commit 2b45e3a (ngspice 45):
+From the repository root, at commit 2312ec8 (ngspice 45; the figures were first taken at 2b45e3a and are the same):
 
 ```
 make cells

@@ -93,10 +93,10 @@ Equation (4) shows what MN2 is for. By the square law, MN1 alone would leave the
 ## How the figures were made
 
 ```
-cd /work/main && make analysis
+make analysis
 ```
 
-At commit 2b45e3a (`git -C /work/main rev-parse --short HEAD`), with ngspice 45, one thread, tt models and 27 C. The working tree held uncommitted layout changes in `cells/sky130.tcl` and `ragcell/ladder.tcl`. The dcpath netlist built from the tree was compared with one built from a clean export of the commit, and the two are identical. The runs are kept under `build/analysis` (`model/` and `path/`, each with its deck and `run.log`). The target runs `tclsh design/iv/analysis/req_model.tcl` and then `tclsh design/iv/analysis/req.tcl`, and both take `-netlist FILE`, the first also `-out FILE` and the second `-model FILE`.
+At commit 2312ec8, with ngspice 45, one thread, tt models and 27 C (the figures were first taken at 2b45e3a and are the same). The runs are kept under `build/analysis` (`model/` and `path/`, each with its deck and `run.log`). The target runs `tclsh design/iv/analysis/req_model.tcl` and then `tclsh design/iv/analysis/req.tcl`, and both take `-netlist FILE`, the first also `-out FILE` and the second `-model FILE`.
 
 Only tt at 27 C and the schematic netlist were run. Corners, mismatch and the extracted netlist were not run.
 
