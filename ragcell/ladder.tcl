@@ -154,6 +154,25 @@ proc ragcell::ladder_plan {kit arguments} {
         incr row
     }
 
+    # columns, right-aligned so that the rows' linked ends sit in one column
+    set columns 0
+    foreach entries $plan_rows { set columns [expr {max($columns, [llength $entries])}] }
+    set link ""
+    if {$rows == 2} {
+        set ends {}
+        foreach entries $plan_rows {
+            set units [lsearch -all -index 0 $entries unit]
+            lappend ends [expr {$columns - [llength $entries] + [lindex $units end]}]
+        }
+        if {[lindex $ends 0] != [lindex $ends 1]} {
+            error "ragcell: ladder $name: the rows end in columns $ends and cannot be linked"
+        }
+        set link [lindex $ends 0]
+    }
+
+    dict set option columns $columns
+    dict set option link $link
+    dict set option exits [ladder_exits $name $taps $plan_rows $columns]
     dict set option parallel $parallel
     dict set option taps $taps
     dict set option device $device
@@ -162,6 +181,67 @@ proc ragcell::ladder_plan {kit arguments} {
     dict set option node_names $node_names
     dict set option plan_rows $plan_rows
     return $option
+}
+
+# Where each tap leaves the ladder: {row column side direction}. A pad on an
+# outer side (the first row's bottom, the last row's top) leaves straight
+# out; a pad facing the other row leaves across its own row, in a column that
+# no other exit of that direction uses. Outer pads are placed first, and they
+# cannot clash, since each holds one net.
+proc ragcell::ladder_exits {name taps plan_rows columns} {
+    set last [expr {[llength $plan_rows] - 1}]
+    set choices [dict create]
+    foreach tap $taps {
+        set outer {}
+        set inner {}
+        set row 0
+        foreach entries $plan_rows {
+            set first [expr {$columns - [llength $entries]}]
+            set index 0
+            foreach entry $entries {
+                lassign $entry kind bottom top
+                foreach side {bottom top} net [list $bottom $top] {
+                    if {$kind ne "unit" || $net ne $tap} continue
+                    set place [list $row [expr {$first + $index}] $side]
+                    if {($row == 0 && $side eq "bottom") || ($row == $last && $side eq "top")} {
+                        lappend outer [list {*}$place [expr {$side eq "bottom" ? "down" : "up"}]]
+                    } else {
+                        lappend inner [list {*}$place [expr {$row == 0 ? "down" : "up"}]]
+                    }
+                }
+                incr index
+            }
+            incr row
+        }
+        dict set choices $tap [expr {[llength $outer] ? [list 0 $outer] : [list 1 $inner]}]
+    }
+
+    set used {down {} up {}}
+    set exits [dict create]
+    foreach pass {0 1} {
+        foreach tap $taps {
+            lassign [dict get $choices $tap] inner_only candidates
+            if {$inner_only != $pass} continue
+            set middle [expr {([lindex $candidates 0 1] + [lindex $candidates end 1]) / 2.0}]
+            set ranked [lmap candidate $candidates {
+                list [expr {abs([lindex $candidate 1] - $middle)}] [lindex $candidate 1] $candidate
+            }]
+            set chosen ""
+            foreach item [lsort -real -index 0 [lsort -integer -index 1 $ranked]] {
+                lassign [lindex $item 2] - column - direction
+                if {$column ni [dict get $used $direction]} {
+                    set chosen [lindex $item 2]
+                    break
+                }
+            }
+            if {$chosen eq ""} {
+                error "ragcell: tap $tap of ladder $name has no free column to leave by"
+            }
+            dict lappend used [lindex $chosen 3] [lindex $chosen 1]
+            dict set exits $tap $chosen
+        }
+    }
+    return $exits
 }
 
 # Layout. Strips run vertically with a contact head at each end; metal1
@@ -182,9 +262,6 @@ proc ragcell::ladder {kit args} {
     set row_height [expr {$body + 2 * $head}]
     set body_role [dict get $device body]
     set head_role [dict get $device head]
-
-    set columns 0
-    foreach entries $plan_rows { set columns [expr {max($columns, [llength $entries])}] }
 
     new_cell $name
 
@@ -238,64 +315,18 @@ proc ragcell::ladder {kit args} {
         }
         incr row
     }
-    if {[llength $plan_rows] == 2} {
-        set ends {}
-        foreach entries $plan_rows {
-            set units [lsearch -all -index 0 $entries unit]
-            lappend ends [expr {$columns - [llength $entries] + [lindex $units end]}]
-        }
-        if {[lindex $ends 0] != [lindex $ends 1]} {
-            error "ragcell: ladder $name: the rows end in columns $ends and cannot be linked"
-        }
-        set column [lindex $ends 0]
-        lassign [dict get $pads 0,$column,top] px0 py0 px1 -
-        lassign [dict get $pads 1,$column,bottom] - - - py1
+    if {$link ne ""} {
+        lassign [dict get $pads 0,$link,top] px0 py0 px1 -
+        lassign [dict get $pads 1,$link,bottom] - - - py1
         paint $kit m1 [list $px0 $py0 $px1 $py1]
     }
 
     # tap exits
     set bottom_edge [expr {-$pin_length}]
     set top_edge [expr {[llength $plan_rows] * $row_height + ([llength $plan_rows] - 1) * $row_gap + $pin_length}]
-    set used {down {} up {}}
     set pins [dict create]
     foreach tap $taps {
-        set candidates {}
-        set row 0
-        foreach entries $plan_rows {
-            set first [expr {$columns - [llength $entries]}]
-            set index 0
-            foreach entry $entries {
-                lassign $entry kind bottom top
-                foreach side {bottom top} net [list $bottom $top] {
-                    if {$kind eq "unit" && $net eq $tap} {
-                        lappend candidates [list $row [expr {$first + $index}] $side]
-                    }
-                }
-                incr index
-            }
-            incr row
-        }
-        set rows_seen [lsort -unique [lmap candidate $candidates {lindex $candidate 0}]]
-        set exit_row [lindex $rows_seen 0]
-        set direction [expr {$exit_row == 0 ? "down" : "up"}]
-        set candidates [lsearch -all -inline -index 0 $candidates $exit_row]
-        set middle [expr {([lindex $candidates 0 1] + [lindex $candidates end 1]) / 2.0}]
-        set ranked [lmap candidate $candidates {
-            list [expr {abs([lindex $candidate 1] - $middle)}] [lindex $candidate 1] $candidate
-        }]
-        set chosen ""
-        foreach item [lsort -real -index 0 [lsort -integer -index 1 $ranked]] {
-            set candidate [lindex $item 2]
-            if {[lindex $candidate 1] ni [dict get $used $direction]} {
-                set chosen $candidate
-                break
-            }
-        }
-        if {$chosen eq ""} {
-            error "ragcell: tap $tap of ladder $name has no free column for its exit"
-        }
-        lassign $chosen exit_row column side
-        dict lappend used $direction $column
+        lassign [dict get $exits $tap] exit_row column side direction
         lassign [dict get $pads $exit_row,$column,$side] px0 py0 px1 py1
         set cx [expr {($px0 + $px1) / 2.0}]
         set cy [expr {($py0 + $py1) / 2.0}]

@@ -377,4 +377,33 @@ test ladder-netlist-2 {the DC path's ladder: 40, 4 and 50 units between its taps
     list [dict get $counts {IN n2}] [dict get $counts {n1 n2}] [dict get $counts dummy] [dict size $counts]
 } -result {40 4 4 53}
 
+# ladder tap exits
+
+proc exits_clash {exits} {
+    set seen {}
+    dict for {tap exit} $exits {
+        lassign $exit - column - direction
+        if {"$direction $column" in $seen} { return "$tap shares $direction $column" }
+        lappend seen "$direction $column"
+    }
+    return none
+}
+
+test ladder-exits-1 {three one-unit sections in one row: each tap leaves from its own side} -body {
+    set exits [dict get [ragcell::ladder_plan $kit {-name ladder -w 0.69 -l 6.34 -segments {1 1 1}}] exits]
+    list [dict map {tap exit} $exits {lindex $exit 3}] [exits_clash $exits]
+} -result {{T0 down T1 up T2 down T3 up} none}
+
+test ladder-exits-2 {the DC path's ladder: n2 faces the other row and leaves down in a free column} -body {
+    set exits [dict get [ragcell::ladder_plan $kit $ladder_good] exits]
+    list [dict map {tap exit} $exits {lreplace $exit 1 1}] [exits_clash $exits]
+} -result {{IN {0 bottom down} n1 {0 bottom down} A {1 top up} n2 {0 top down}} none}
+
+test ladder-exits-3 {an inner tap with every column taken is refused before anything is drawn} -body {
+    ragcell::ladder_exits ladder {P Q R} {
+        {{dummy P P} {unit P Q} {dummy Q Q}}
+        {{dummy R R} {unit Q R} {dummy Q Q}}
+    } 3
+} -returnCodes error -result {ragcell: tap Q of ladder ladder has no free column to leave by}
+
 cleanupTests

@@ -19,6 +19,12 @@ proc iv::dcpath {kit name array_args ladder_args} {
     if {[dict get $mn_netlist ports] ne {G D1 D2 A NW}} {
         error "dcpath: the array must have the ports G D1 D2 A NW, not [dict get $mn_netlist ports]"
     }
+    dict for {tap pin} [dict get $r pins] {
+        set wanted [expr {$tap eq "A" ? "up" : "down"}]
+        if {[lindex $pin 1] ne $wanted} {
+            error "dcpath: ladder tap $tap leaves [lindex $pin 1], and the routing needs it $wanted"
+        }
+    }
 
     set via [rule_of $kit via2_size]
     set wire [ragcell::snap_up $kit [expr {max([rule_of $kit m3_width], $via + 2 * [rule_of $kit m3_via2_enc])}]]

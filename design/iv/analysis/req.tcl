@@ -145,7 +145,8 @@ proc req::parameter {row key} {
 }
 
 # Resistance in unit segments of each section of the ladder, from the series and
-# parallel segments between the taps. Dummies (both ends on one node) are skipped.
+# parallel segments between the taps. A dummy (both ends on one node) carries no
+# current and is left out.
 proc req::ladder_units {segments} {
     variable taps
     set edges {}

@@ -20,7 +20,7 @@ The groups form one serpentine. Group j starts on the side where group j-1 ended
 
 With two rows the first row must end on its top side, which an odd number of groups does. The procedure picks the odd split that balances the rows best, mirrors the second row and draws it right to left, so its first strip faces the last strip of the first row and a short metal1 link joins them. The DC path's 52 groups split as 5 and 47, which is 47 strips in each row.
 
-Every tap leaves the ladder on a metal2 line: down from the first row and up from the second, each from its own column, to a pin at the ladder's edge. The lines cross the strips on metal2 only, so no tap touches another net.
+Every tap leaves the ladder on a metal2 line to a pin at the ladder's edge. A tap on an outer side leaves straight out, down from the first row's bottom heads or up from the last row's top heads. A tap that only faces the other row leaves across its own row, in a column that no other exit of the same direction uses; the DC path's n2 does this. The lines cross the strips on metal2 only, so no tap touches another net, and the exits are chosen in the plan, so a ladder whose taps cannot all leave is refused before anything is drawn.
 
 All spacings come from the kit table: strips 0.21 um apart (poly.2), heads 2.16 um long (licon.1c with its enclosure), and 0.48 um from any diffusion, which the guard ring keeps.
 
