@@ -40,7 +40,7 @@ The benches `ladder_path`, `ladder_tap8` and `ladder_1_2_4` drive each section a
 
 Every ladder is held to 5% at every corner and in each of 40 mismatch samples. For the DC path, 5% of R2 moves the drop at 300 uA by 11 mV and 5% of R3 by 7.5 mV, the same order as the 22 mV that the array's 5% costs. For the tap ladders a step 5% off its size keeps a tap selection monotonic by a wide margin, since only half a step would break it.
 
-From `signoff run signoff/prims_sky130.toml` at commit accfb67 (extracted netlists, mismatch seeds 1 to 40 at tt_27):
+From `signoff run signoff/prims_sky130.toml` at commit 781678c (extracted netlists, mismatch seeds 1 to 40 at tt_27):
 
 | Cell | Worst corner | Worst sample | Median sample |
 |---|---|---|---|
@@ -56,4 +56,4 @@ The corners move every segment alike, so their figures are only the voltage coef
 
 Besides DRC, LVS and extraction, `checks/layout_checks.py` finds every row of poly resistor bodies in the GDS and confirms that the first and last body of each row is shorted, that is, a dummy (mark `resistor_dummies`). The fault `no_ladder_dummies` leaves the dummies out of layout and netlist alike, which LVS cannot see, and the check must fail.
 
-The faults `ladder_r3_four` and `ladder_r2_three` draw R3 with 4 units instead of 40 and R2 with 3 instead of 4, in the layout and the schematic alike. The first must fail the path's drop row (3.10 V at ss_m40) and the second the ladder's share row (33.1%).
+The faults `ladder_r3_four` and `ladder_r2_three` draw R3 with 4 units instead of 40 and R2 with 3 instead of 4, in the layout and the schematic alike. The first must fail the path's drop row (3.11 V at ss_m40) and the second the ladder's share row (33.1%).

@@ -31,7 +31,7 @@ The unit is a res_xhigh_po segment of 0.69 x 6.34 um, 20 kOhm. One unit for all 
 
 ## Layout
 
-The array (the `mn_array_1_6` parameters, as subcell `dcpath_mn`) sits on the left and the ladder (`ladder_path`'s parameters, as subcell `dcpath_r`) on the right, in two rows of 47 units. The array's buses continue on metal2 to three metal3 trunks between the blocks (A, n2, n1 from left to right). Each trunk turns into a metal3 track, below the ladder for n1 and n2 and above it for A, and each ladder tap drops on metal2 to its track. Wherever two nets cross, one is on metal2 and the other on metal3. The trunk nearer the ladder takes the track nearer the ladder, so no trunk crosses another net's track. IN leaves on its own track to a pin on the right edge. The cell is 91 x 27 um with its ring (signoff's area figure 2481 um2).
+The array (the `mn_array_1_6` parameters, as subcell `dcpath_mn`) sits on the left and the ladder (`ladder_path`'s parameters, as subcell `dcpath_r`) on the right, in two rows of 47 units. The array's buses continue on metal2 to three metal3 trunks between the blocks (A, n2, n1 from left to right). Each trunk turns into a metal3 track, below the ladder for n1 and n2 and above it for A, and each ladder tap drops on metal2 to its track. Wherever two nets cross, one is on metal2 and the other on metal3. The trunk nearer the ladder takes the track nearer the ladder, so no trunk crosses another net's track. IN leaves on its own track to a pin on the right edge. The cell is 91 x 27 um with its ring (signoff's area figure 2438 um2).
 
 Magic reports "parent and child disagree on CIF" for the HVI layer along the array's left edge when it writes the GDS, where the array's own HVI meets the guard ring's. The GDS it writes passes both DRC decks and LVS.
 
@@ -92,6 +92,6 @@ With the coefficient and the 9 mV of extraction, ss_m40 reaches about 1.64 V, st
 | Centroid of n1 and n2 | 0.0000 um apart |
 | End dummies | the array's row and both ladder rows |
 
-The fault `no_isolation` shorts A to VSS through the missing deep n-well and fails LVS on `dcpath` as on the arrays. The fault `ladder_r3_four` fails `path_drop` (3.10 V at ss_m40).
+The fault `no_isolation` shorts A to VSS through the missing deep n-well and fails LVS on `dcpath` as on the arrays. The fault `ladder_r3_four` fails `path_drop` (3.11 V at ss_m40).
 
 The small-signal impedance of the path with the bodies on A and on VSS is recorded in the R4 study (Body effect of the bootstrapped DC path), and Req by hand in the Req(I) note.
