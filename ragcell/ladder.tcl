@@ -246,7 +246,7 @@ proc ragcell::ladder_exits {name taps plan_rows columns} {
 
 # Layout. Strips run vertically with a contact head at each end; metal1
 # joins heads of one net along each side, and every tap leaves on a metal2
-# line to the ladder's outer edge: down from the first row, up from the second.
+# line to the ladder's outer edge, as the plan's exits say.
 proc ragcell::ladder {kit args} {
     set plan [ladder_plan $kit $args]
     dict with plan {}

@@ -12,25 +12,29 @@ namespace eval iv {}
 proc iv::dcpath {kit name array_args ladder_args} {
     set array_name ${name}_mn
     set ladder_name ${name}_r
-    set mn [ragcell::array $kit -name $array_name {*}$array_args]
+    set ladder_args [list {*}$ladder_args -taps {IN n2 n1 A}]
+
+    # the routing below assumes these ports and tap directions; check before drawing
     set mn_netlist [ragcell::array_netlist $kit -name $array_name {*}$array_args]
-    set r [ragcell::ladder $kit -name $ladder_name {*}$ladder_args -taps {IN n2 n1 A}]
-    set r_netlist [ragcell::ladder_netlist $kit -name $ladder_name {*}$ladder_args -taps {IN n2 n1 A}]
+    set r_netlist [ragcell::ladder_netlist $kit -name $ladder_name {*}$ladder_args]
     if {[dict get $mn_netlist ports] ne {G D1 D2 A NW}} {
         error "dcpath: the array must have the ports G D1 D2 A NW, not [dict get $mn_netlist ports]"
     }
-    dict for {tap pin} [dict get $r pins] {
+    dict for {tap exit} [dict get [ragcell::ladder_plan $kit [list -name $ladder_name {*}$ladder_args]] exits] {
         set wanted [expr {$tap eq "A" ? "up" : "down"}]
-        if {[lindex $pin 1] ne $wanted} {
-            error "dcpath: ladder tap $tap leaves [lindex $pin 1], and the routing needs it $wanted"
+        if {[lindex $exit 3] ne $wanted} {
+            error "dcpath: ladder tap $tap leaves [lindex $exit 3], and the routing needs it $wanted"
         }
     }
 
-    set via [rule_of $kit via2_size]
-    set wire [ragcell::snap_up $kit [expr {max([rule_of $kit m3_width], $via + 2 * [rule_of $kit m3_via2_enc])}]]
-    set track_pitch [expr {$wire + [rule_of $kit m3_space]}]
-    set exit_w [ragcell::snap_up $kit [expr {$via + 2 * [rule_of $kit m2_via2_enc]}]]
-    set clear [rule_of $kit res_diff_space]
+    set mn [ragcell::array $kit -name $array_name {*}$array_args]
+    set r [ragcell::ladder $kit -name $ladder_name {*}$ladder_args]
+
+    set via [ragcell::rule $kit via2_size]
+    set wire [ragcell::snap_up $kit [expr {max([ragcell::rule $kit m3_width], $via + 2 * [ragcell::rule $kit m3_via2_enc])}]]
+    set track_pitch [expr {$wire + [ragcell::rule $kit m3_space]}]
+    set exit_w [ragcell::snap_up $kit [expr {$via + 2 * [ragcell::rule $kit m2_via2_enc]}]]
+    set clear [ragcell::rule $kit res_diff_space]
 
     # array at its own origin, then three trunks (A, n2, n1), then the ladder
     lassign [dict get $mn bbox] ax0 ay0 ax1 ay1
@@ -116,8 +120,4 @@ proc iv::dcpath {kit name array_args ladder_args} {
         [list $ladder_name [dict get $r_netlist ports] [dict get $r_netlist lines]] \
         [list $name {IN A NW VSS} [list "Xmn n1 n1 n2 A NW VSS $array_name" "Xr IN n2 n1 A VSS $ladder_name"]]]
     return [dict create bbox [ragcell::cell_bbox_um $kit] netlist $netlist]
-}
-
-proc iv::rule_of {kit name} {
-    ragcell::rule $kit $name
 }
