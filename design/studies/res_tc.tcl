@@ -24,50 +24,11 @@ set deck [split [string trimright [read $stream]] \n]
 close $stream
 set body [lsearch -all -inline -not -regexp [lrange $deck 1 end] {(?i)^\.end\s*$}]
 
-proc header {combined process res temperature parameters} {
-    set rescap [dict get {nom typical high high low low} $res]
-    set lines [list ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
-                   ".param process_mc_factor=1" ".param mismatch_factor=1" \
-                   ".include [file join $combined continuous parameters_fet_$process.spice]" \
-                   ".include $parameters" \
-                   ".include [file join $combined continuous parameters_cap_$res.spice]"]
-    foreach name {models_global models_fet models_bjt models_diodes models_resistors models_capacitors} {
-        lappend lines ".include [file join $combined continuous $name.spice]"
-    }
-    lappend lines ".include [file join $combined corners $process.spice]" \
-        ".include [file join $combined corners $process specialized_cells.spice]" \
-        ".include [file join $combined rescap res_${rescap}__cap_${rescap}.spice]" \
-        ".include [file join $combined rescap res_${rescap}__cap_${rescap}__lin.spice]" \
-        ".temp $temperature"
-    return $lines
-}
+source [file join [file dirname [file normalize [info script]]] corner_header.tcl]
 
-# parameter file with the sheet resistance scaled, or the kit's own at factor 1
-proc parameters {combined folder res factor} {
-    set source [file join $combined continuous parameters_res_$res.spice]
-    if {$factor == 1} { return $source }
-    set stream [open $source]
-    set text [read $stream]
-    close $stream
-    set count [regsub {(\.param sw_sky130_fd_pr__res_xhigh_po_rs = )\{([^\}]*)\}} $text \
-                   "\\1{(\\2)*$factor}" text]
-    if {$count != 1} {
-        puts stderr "res_tc: no res_xhigh_po sheet resistance in $source"
-        exit 2
-    }
-    set path [file join $folder parameters_res_${res}_[format %.4f $factor].spice]
-    set out [open $path w]
-    puts -nonewline $out $text
-    close $out
-    return $path
-}
-
-set tc1 [expr {-1.47e-3 - 5e-7 * 2000}]
-set tc2 2.7e-6
 set runs {}
 foreach {corner process res temperature} {tt_m40 tt nom -40 tt_85 tt nom 85 ss_m40 ss high -40 ff_85 ff low 85} {
-    set step [expr {$temperature - 25}]
-    set factor [expr {1 + $tc1 * $step + $tc2 * $step * $step}]
+    set factor [card_factor [dict get {nom 2000 high 2300 low 1700} $res] $temperature]
     foreach {kind scale} [list model 1 card $factor] {
         set lines [concat [header $combined $process $res $temperature [parameters $combined $folder $res $scale]] \
                        [list ".include $netlist"] $body]

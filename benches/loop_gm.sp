@@ -1,0 +1,59 @@
+iv_loop transconductance, DC gain and supply current with the output held at 0.45, 1.3 and 2.2 V
+Vdd vdd 0 {vdd}
+Vbias bias 0 {vdd}
+
+* shared bias diodes, fed apart from the OTA's supply
+Ibn bias vbn 10u
+XMBN vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
+Ibp vbp 0 10u
+XMBP vbp vbp bias bias sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2
+
+Vinp inp 0 dc 2.2 ac 0.5
+Vinn inn 0 dc 2.2 ac 0.5 180
+Vout out 0 dc 1.3 ac 0
+Xdut vdd 0 inp inn out vbn vbp iv_loop
+
+.control
+set num_threads=1
+setplot const
+let gms = vector(3)
+let gains = vector(3)
+let supplies = vector(3)
+let gm = 0
+let gout = 0
+let k = 0
+foreach level 045 130 220
+  setplot const
+  let held = $level / 100
+  alter vout dc = $&held
+  op
+  let const.supplies[const.k] = -i(vdd) * 1e6
+
+  * Gm from a differential drive, Rout from a drive on the held output
+  alter vinp acmag = 0.5
+  alter vinn acmag = 0.5
+  alter vout acmag = 0
+  ac lin 1 0.1 0.1
+  let const.gm = real(i(vout)) * 1e9
+  alter vinp acmag = 0
+  alter vinn acmag = 0
+  alter vout acmag = 1
+  ac lin 1 0.1 0.1
+  let const.gout = -real(i(vout)) * 1e9
+  setplot const
+  let gain = gm / gout
+  let gms[k] = gm
+  let gains[k] = gain
+  echo "gm_ns_$level = $&gm"
+  echo "a0_$level = $&gain"
+  let k = k + 1
+end
+setplot const
+let gm_worst = vecmax(gms)
+let a0_worst = vecmin(gains)
+let idd_worst = vecmax(supplies)
+echo "gm_ns = $&gm_worst"
+echo "a0 = $&a0_worst"
+echo "idd_ua = $&idd_worst"
+.endc
+.end

@@ -1,0 +1,5 @@
+* noise stand-in: IN to VSS through Rt, 2.02 nA of current noise from 30 kHz to 2 MHz at 27 C
+.subckt iv_converter VDD VSS IN OUT
+Rt IN VSS 8002.9
+Eout OUT VSS IN VSS 1
+.ends iv_converter
