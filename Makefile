@@ -43,6 +43,7 @@ check: cells test signoff-all
 analysis: cells
 	PDK_ROOT=$(PDK_ROOT) tclsh design/iv/analysis/req_model.tcl
 	PDK_ROOT=$(PDK_ROOT) tclsh design/iv/analysis/req.tcl
+	tclsh design/iv/analysis/loop_gm.tcl
 
 clean:
 	rm -rf build

@@ -8,27 +8,58 @@ Xdut vdd 0 in out iv_converter
 
 .control
 set num_threads=1
+option noopiter
 setplot const
 let outs = vector(6) * 0
 let supplies = vector(6) * 0
 let tracks = vector(6) * 0
+let missing = 0
+let settled = 0
+let tries = 0
 let k = 0
 foreach point 10n 100n 1u 10u 100u 300u
   alter iin dc = $point
-  op
-  let const.outs[const.k] = v(out)
-  let const.supplies[const.k] = -i(vdd)
-  let const.tracks[const.k] = abs(v(xdut.a) - v(xdut.g))
-  echo "out_$point = $&v(out)"
-  echo "a_$point = $&v(xdut.a)"
+
+  * ngspice can report convergence on a state that breaks KCL (a node past
+  * the rails, or VREF off its divider while its filter carries no DC), so
+  * each point is checked and, if need be, solved again from other tolerances
+  let const.settled = 0
+  foreach tolerance 1e-4 1e-5 3e-5 3e-4
+    if const.settled eq 0
+      option reltol=$tolerance
+      let const.tries = const.tries + 1
+      op
+      let outside = (v(out) lt -0.05) + (v(out) gt 3.05) + (v(in) lt -0.05) + (v(in) gt 3.05)
+      let outside = outside + (v(xdut.a) lt -0.05) + (v(xdut.a) gt 3.05)
+      let outside = outside + (v(xdut.g) lt -0.05) + (v(xdut.g) gt 3.05)
+      let divider = abs(v(xdut.vref) - v(xdut.xref.tap))
+      if outside eq 0 & divider lt 1m
+        let const.settled = 1
+      end
+    end
+  end
+
+  if const.settled eq 1
+    let const.outs[const.k] = v(out)
+    let const.supplies[const.k] = -i(vdd)
+    let const.tracks[const.k] = abs(v(xdut.a) - v(xdut.g))
+    echo "out_$point = $&v(out)"
+    echo "a_$point = $&v(xdut.a)"
+  else
+    echo "no settled operating point at $point"
+    let const.missing = 1
+  end
   let const.k = const.k + 1
 end
 setplot const
-let shift = vecmax(abs(outs - outs[0])) * 1000
-let idd = vecmax(supplies) * 1000
-let worst_track = vecmax(tracks) * 1000
-echo "dc_shift_mv = $&shift"
-echo "idd_ma = $&idd"
-echo "buf_track_mv = $&worst_track"
+if missing eq 0
+  let shift = vecmax(abs(outs - outs[0])) * 1000
+  let idd = vecmax(supplies) * 1000
+  let worst_track = vecmax(tracks) * 1000
+  echo "dc_shift_mv = $&shift"
+  echo "idd_ma = $&idd"
+  echo "buf_track_mv = $&worst_track"
+end
+echo "op_solves = $&tries"
 .endc
 .end

@@ -7,34 +7,64 @@ Cload out 0 1p
 Xdut vdd 0 in out iv_converter
 
 * a 0.5 mV output swing on 2.2 V needs tighter tolerances than the defaults
-.options reltol=1e-4 vntol=1e-7 abstol=1e-14 method=gear
+.options vntol=1e-7 abstol=1e-14 method=gear
 
 .control
 set num_threads=1
+option noopiter
 setplot const
-let deltas = vector(2)
-let flats = vector(2)
+let deltas = vector(2) * 0
+let levels = vector(2) * 0
+let settled = 0
+let tries = 0
+let missing = 0
 let k = 0
 foreach point 10n 300u
   alter @iin[sin] = [ $point 5n 40k ]
   alter iin dc = $point
-  ac lin 3 39k 41k
-  meas ac flat find vdb(out) at=40k
-  let const.flats[const.k] = flat
-  echo "ac_db_$point = $&flat"
-  tran 250n 150u 0 250n
-  * vectors, not meas, which keeps only seven digits of a 2.2 V level
-  let early = time lt 100u
-  let top = vecmax(v(out) - 10 * early)
-  let bottom = vecmin(v(out) + 10 * early)
-  let large = db((top - bottom) / 2 / 5n)
-  let delta = abs(large - const.flats[const.k])
-  let const.deltas[const.k] = delta
-  echo "tran_db_$point = $&large"
+
+  * as in the op bench, the operating point (the first time point here) is
+  * checked for a state that breaks KCL and solved again from other tolerances
+  let const.settled = 0
+  foreach tolerance 1e-4 1e-5 3e-5
+    if const.settled eq 0
+      option reltol=$tolerance
+      let const.tries = const.tries + 1
+      tran 250n 150u 0 250n
+      let outside = (v(out)[0] lt -0.05) + (v(out)[0] gt 3.05) + (v(in)[0] lt -0.05) + (v(in)[0] gt 3.05)
+      let outside = outside + (v(xdut.a)[0] lt -0.05) + (v(xdut.a)[0] gt 3.05)
+      let outside = outside + (v(xdut.g)[0] lt -0.05) + (v(xdut.g)[0] gt 3.05)
+      let divider = abs(v(xdut.vref)[0] - v(xdut.xref.tap)[0])
+      if outside eq 0 & divider lt 1m
+        let const.settled = 1
+      end
+    end
+  end
+
+  if const.settled eq 1
+    * vectors, not meas, which keeps only seven digits of a 2.2 V level
+    let early = time lt 100u
+    let top = vecmax(v(out) - 10 * early)
+    let bottom = vecmin(v(out) + 10 * early)
+    let large = db((top - bottom) / 2 / 5n)
+    let const.levels[const.k] = large
+    echo "tran_db_$point = $&large"
+
+    ac lin 3 39k 41k
+    meas ac flat find vdb(out) at=40k
+    echo "ac_db_$point = $&flat"
+    let const.deltas[const.k] = abs(const.levels[const.k] - flat)
+  else
+    echo "no settled operating point at $point"
+    let const.missing = 1
+  end
   let const.k = const.k + 1
 end
 setplot const
-let worst = vecmax(deltas)
-echo "ac_delta_db = $&worst"
+echo "op_solves = $&tries"
+if missing eq 0
+  let worst = vecmax(deltas)
+  echo "ac_delta_db = $&worst"
+end
 .endc
 .end

@@ -113,6 +113,7 @@ if {![info exists converter_results]} {
         noise inside noise past noise edge
         op past_early op past_late op inside_early op inside_late
         op wrong_cell ac wrong_cell tran garbled
+        op unsettled ac unsettled noise unsettled tran unsettled
     }]
 }
 
@@ -122,7 +123,7 @@ test converter-clean {every stand-in run exits 0 with no ngspice error} -body {
     set bad {}
     dict for {bench cases} $converter_results {
         dict for {case result} $cases {
-            if {$case in {wrong_cell garbled}} continue
+            if {$case in {wrong_cell garbled unsettled}} continue
             if {[dict get $result code] != 0 || [llength [dict get $result errors]]} {
                 lappend bad "$bench $case [dict get $result code] [dict get $result errors]"
             }
@@ -303,6 +304,17 @@ test tran-hand {each tran amplitude is the stand-in's offset on 100 dBOhm within
     }
     return $bad
 } -result {}
+
+# operating points that break KCL
+
+foreach {bench figure} {op dc_shift_mv ac tz_db noise in_rms_na tran ac_delta_db} {
+    test unsettled-$bench "$bench prints no $figure when no solve settles" -body {
+        set result [dict get $converter_results $bench unsettled]
+        set output [read [set stream [open [dict get $result log]]]][close $stream]
+        list [ratio::figure $result $figure] [regexp {no settled operating point} $output] \
+            [expr {[ratio::figure $result op_solves] > 1}]
+    } -result {{} 1 1}
+}
 
 # missing and garbled netlists
 

@@ -7,4 +7,11 @@ Bout OUT VSS V = 1.5 + pwl(v(sense), 1,0, 10,-0.1505, 100,-0.04, 1000,0.02, 1000
 Bsupply VDD VSS I = 1e-3*pwl(v(sense), 1,0.9, 10,0.95, 100,1.0, 1000,1.0, 10000,1.1, 30000,1.205)
 Bgate G VSS V = 1.2
 Bsource A VSS V = 1.2 + pwl(v(sense), 1,0.0298, 10,0.02, 100,0.01, 1000,0.01, 10000,0.01, 30000,0.015)
+Xref VREF VSS standin_ref
 .ends iv_converter
+
+* the reference divider tap and VREF that the benches compare
+.subckt standin_ref VREF VSS
+Vtap TAP VSS 2.2
+Rfilter TAP VREF 1meg
+.ends standin_ref
