@@ -8,7 +8,6 @@ Xdut vdd 0 in out iv_converter
 
 .control
 set num_threads=1
-option noopiter keepopinfo
 setplot const
 let gains = vector(6) * 0
 let bands = vector(6) * 0
@@ -18,13 +17,30 @@ let tries = 0
 let missing = 0
 let k = 0
 foreach point 10n 100n 1u 10u 100u 300u
-  alter iin dc = $point
   * as in the op bench, each operating point is checked for a state that
-  * breaks KCL and solved again from other tolerances
+  * breaks KCL and solved again with other gmin-stepping settings
   let const.settled = 0
-  foreach tolerance 1e-4 1e-5 3e-5 3e-4
+  foreach attempt 1 2 3 4 5
     if const.settled eq 0
-      option reltol=$tolerance
+      * every solve starts from a clean circuit, since one that began at the
+      * last point's state has landed on a false one in a mismatch sample
+      reset
+      alter iin dc = $point
+      if $attempt eq 1
+        option noopiter keepopinfo rshunt=1e15 gminfactor=10 reltol=1e-4
+      end
+      if $attempt eq 2
+        option noopiter keepopinfo rshunt=1e15 gminfactor=3 reltol=1e-4
+      end
+      if $attempt eq 3
+        option noopiter keepopinfo rshunt=1e14 gminfactor=10 reltol=1e-4
+      end
+      if $attempt eq 4
+        option noopiter keepopinfo rshunt=1e15 gminfactor=5 reltol=1e-4
+      end
+      if $attempt eq 5
+        option noopiter keepopinfo rshunt=1e15 gminfactor=10 reltol=1e-3
+      end
       let const.tries = const.tries + 1
       ac dec 50 100 1g
       setplot previous

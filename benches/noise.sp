@@ -8,16 +8,30 @@ Xdut vdd 0 in out iv_converter
 
 .control
 set num_threads=1
-option noopiter keepopinfo
 setplot const
 let settled = 0
 let tries = 0
 
 * as in the op bench, the operating point is checked for a state that breaks
-* KCL and solved again from other tolerances
-foreach tolerance 1e-4 1e-5 3e-5 3e-4
+* KCL and solved again with other gmin-stepping settings
+foreach attempt 1 2 3 4 5
   if const.settled eq 0
-    option reltol=$tolerance
+    reset
+    if $attempt eq 1
+      option noopiter keepopinfo rshunt=1e15 gminfactor=10 reltol=1e-4
+    end
+    if $attempt eq 2
+      option noopiter keepopinfo rshunt=1e15 gminfactor=3 reltol=1e-4
+    end
+    if $attempt eq 3
+      option noopiter keepopinfo rshunt=1e14 gminfactor=10 reltol=1e-4
+    end
+    if $attempt eq 4
+      option noopiter keepopinfo rshunt=1e15 gminfactor=5 reltol=1e-4
+    end
+    if $attempt eq 5
+      option noopiter keepopinfo rshunt=1e15 gminfactor=10 reltol=1e-3
+    end
     let const.tries = const.tries + 1
     * lin, so that the sweep ends on 2 MHz exactly
     noise v(out) iin lin 400 30k 2meg

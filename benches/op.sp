@@ -8,7 +8,6 @@ Xdut vdd 0 in out iv_converter
 
 .control
 set num_threads=1
-option noopiter
 setplot const
 let outs = vector(6) * 0
 let supplies = vector(6) * 0
@@ -18,15 +17,36 @@ let settled = 0
 let tries = 0
 let k = 0
 foreach point 10n 100n 1u 10u 100u 300u
-  alter iin dc = $point
 
   * ngspice can report convergence on a state that breaks KCL (a node past
   * the rails, or VREF off its divider while its filter carries no DC), so
-  * each point is checked and, if need be, solved again from other tolerances
+  * each point is checked and, if need be,
+  * solved again with other gmin-stepping settings
   let const.settled = 0
-  foreach tolerance 1e-4 1e-5 3e-5 3e-4
+  foreach attempt 1 2 3 4 5
     if const.settled eq 0
-      option reltol=$tolerance
+      * every solve starts from a clean circuit, since one that began at the
+      * last point's state has landed on a false one in a mismatch sample.
+      * rshunt (1 fS at every node) keeps nodes that only gates reach from
+      * going singular in gmin stepping, where they ran the kit's res_xhigh_po
+      * expression into an overflow; it is under 0.1% of G's own conductance.
+      reset
+      alter iin dc = $point
+      if $attempt eq 1
+        option noopiter rshunt=1e15 gminfactor=10 reltol=1e-4
+      end
+      if $attempt eq 2
+        option noopiter rshunt=1e15 gminfactor=3 reltol=1e-4
+      end
+      if $attempt eq 3
+        option noopiter rshunt=1e14 gminfactor=10 reltol=1e-4
+      end
+      if $attempt eq 4
+        option noopiter rshunt=1e15 gminfactor=5 reltol=1e-4
+      end
+      if $attempt eq 5
+        option noopiter rshunt=1e15 gminfactor=10 reltol=1e-3
+      end
       let const.tries = const.tries + 1
       op
       let outside = (v(out) lt -0.05) + (v(out) gt 3.05) + (v(in) lt -0.05) + (v(in) gt 3.05)

@@ -11,7 +11,6 @@ Xdut vdd 0 in out iv_converter
 
 .control
 set num_threads=1
-option noopiter
 setplot const
 let deltas = vector(2) * 0
 let levels = vector(2) * 0
@@ -20,15 +19,30 @@ let tries = 0
 let missing = 0
 let k = 0
 foreach point 10n 300u
-  alter @iin[sin] = [ $point 5n 40k ]
-  alter iin dc = $point
 
   * as in the op bench, the operating point (the first time point here) is
-  * checked for a state that breaks KCL and solved again from other tolerances
+  * checked for a state that breaks KCL and solved again with other gmin-stepping settings
   let const.settled = 0
-  foreach tolerance 1e-4 1e-5 3e-5
+  foreach attempt 1 2 3 4 5
     if const.settled eq 0
-      option reltol=$tolerance
+      reset
+      alter @iin[sin] = [ $point 5n 40k ]
+      alter iin dc = $point
+      if $attempt eq 1
+        option noopiter rshunt=1e15 gminfactor=10 reltol=1e-4
+      end
+      if $attempt eq 2
+        option noopiter rshunt=1e15 gminfactor=3 reltol=1e-4
+      end
+      if $attempt eq 3
+        option noopiter rshunt=1e14 gminfactor=10 reltol=1e-4
+      end
+      if $attempt eq 4
+        option noopiter rshunt=1e15 gminfactor=5 reltol=1e-4
+      end
+      if $attempt eq 5
+        option noopiter rshunt=1e15 gminfactor=10 reltol=1e-3
+      end
       let const.tries = const.tries + 1
       tran 250n 150u 0 250n
       let outside = (v(out)[0] lt -0.05) + (v(out)[0] gt 3.05) + (v(in)[0] lt -0.05) + (v(in)[0] gt 3.05)

@@ -342,6 +342,12 @@ proc ragcell::array_netlist {kit args} {
     set plan [array_plan $kit $args]
     dict with plan {}
     set model [dict get $device spice]
+
+    # each finger with a contacted source and drain of its own, so the
+    # schematic carries junctions where the layout has them
+    set sd [expr {[rule $kit cont_size] + 2 * [rule $kit cont_gate_space]}]
+    set junction [format "ad=%.4g as=%.4g pd=%.4g ps=%.4g" [expr {$finger_w * $sd}] [expr {$finger_w * $sd}] \
+                      [expr {2 * ($finger_w + $sd)}] [expr {2 * ($finger_w + $sd)}]]
     set lines {}
     set counts {}
     foreach row $placement {
@@ -351,14 +357,14 @@ proc ragcell::array_netlist {kit args} {
     foreach drain $drains {
         set units [dict get $counts $index]
         for {set finger 1} {$finger <= $units * $fingers} {incr finger} {
-            lappend lines [format "XM%d_%d %s %s %s %s %s w=%s l=%s" [expr {$index + 1}] $finger \
-                               $drain $gate $source $source $model $finger_w $l]
+            lappend lines [format "XM%d_%d %s %s %s %s %s w=%s l=%s %s" [expr {$index + 1}] $finger \
+                               $drain $gate $source $source $model $finger_w $l $junction]
         }
         incr index
     }
     for {set dummy 1} {$dummy <= 2 * $rows} {incr dummy} {
-        lappend lines [format "XDUMMY%d %s %s %s %s %s w=%s l=%s" $dummy \
-                           $source $source $source $source $model $finger_w $l]
+        lappend lines [format "XDUMMY%d %s %s %s %s %s w=%s l=%s %s" $dummy \
+                           $source $source $source $source $model $finger_w $l $junction]
     }
     return [dict create ports [list $gate {*}$drains $source $well] lines $lines]
 }

@@ -201,7 +201,7 @@ test netlist-1 {1:6 netlist has one line per finger and two dummies} -body {
     list [dict get $netlist ports] [llength [lsearch -all $lines XM1_*]] \
         [llength [lsearch -all $lines XM2_*]] [llength [lsearch -all $lines XDUMMY*]] \
         [lindex $lines 0]
-} -result {{G D1 D2 A NW} 2 12 2 {XM1_1 D1 G A A sky130_fd_pr__nfet_g5v0d10v5 w=5.0 l=1}}
+} -result {{G D1 D2 A NW} 2 12 2 {XM1_1 D1 G A A sky130_fd_pr__nfet_g5v0d10v5 w=5.0 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58}}
 
 test netlist-2 {netlist refuses the same bad parameter} -body {
     ragcell::array_netlist $kit -name cell -w 10 -l 1 -ratio {1 0}

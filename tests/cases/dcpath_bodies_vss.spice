@@ -1,22 +1,22 @@
 * dcpath with the MOS bodies on VSS, the variant of the R4 study: build/sky130/spice/dcpath.spice with the fourth terminal of every nfet_g5v0d10v5 line in dcpath_mn changed to VSS
 * dcpath: written by cells/build.tcl from cells/sky130.tcl
 .subckt dcpath_mn G D1 D2 A NW VSS
-XM1_1 D1 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
-XM1_2 D1 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
-XM2_1 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
-XM2_2 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
-XM2_3 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
-XM2_4 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
-XM2_5 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
-XM2_6 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
-XM2_7 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
-XM2_8 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
-XM2_9 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
-XM2_10 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
-XM2_11 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
-XM2_12 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
-XDUMMY1 A A A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
-XDUMMY2 A A A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2
+XM1_1 D1 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM1_2 D1 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_1 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_2 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_3 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_4 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_5 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_6 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_7 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_8 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_9 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_10 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_11 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_12 D2 G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDUMMY1 A A A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDUMMY2 A A A VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.0 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends dcpath_mn
 .subckt dcpath_r IN n2 n1 A VSS
 XRDUMMY1 IN IN VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.34

@@ -1,4 +1,5 @@
 * SKY130 I-V converter: TIA, DC path, bootstrap buffer, DC loop, bias and reference
+* MOS junctions: ad = as = 0.29 w and pd = ps = 2 (w + 0.29), a contacted source and drain as drawn
 * Needs iv_buffer, iv_loop and dcpath (build/sky130/spice/dcpath.spice, written by cells/build.tcl).
 
 * bias: 20 kOhm units from VDD into the NMOS diode, about 10 uA
@@ -13,9 +14,9 @@ XR_7 r6 r7 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.34
 XR_8 r7 r8 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.34
 XR_9 r8 r9 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.34
 XR_10 r9 VBN VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.34
-XMN VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
-XMS VBP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
-XMP VBP VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2
+XMN VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMS VBP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP VBP VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends iv_bias
 
 * reference: 4:11 divider to 2.2 V, then 14.4 MOhm and 20 pF, about 550 Hz
@@ -79,28 +80,28 @@ XC_12 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * TIA amplifier: NMOS pair, PMOS mirror load, 100 uA tail
 .subckt iv_tia VDD VSS INP INN OUT VBN
-XM1_1 D1 INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1
-XM1_2 D1 INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1
-XM1_3 D1 INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1
-XM1_4 D1 INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1
-XM2_1 OUT INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1
-XM2_2 OUT INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1
-XM2_3 OUT INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1
-XM2_4 OUT INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1
-XM3_1 D1 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
-XM3_2 D1 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
-XM4_1 OUT D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
-XM4_2 OUT D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
-XM5_1 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
-XM5_2 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
-XM5_3 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
-XM5_4 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
-XM5_5 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
-XM5_6 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
-XM5_7 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
-XM5_8 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
-XM5_9 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
-XM5_10 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
+XM1_1 D1 INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1_2 D1 INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1_3 D1 INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1_4 D1 INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2_1 OUT INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2_2 OUT INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2_3 OUT INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2_4 OUT INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3_1 D1 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM3_2 D1 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4_1 OUT D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4_2 OUT D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM5_1 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5_2 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5_3 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5_4 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5_5 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5_6 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5_7 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5_8 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5_9 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5_10 TAIL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends iv_tia
 
 .subckt iv_converter VDD VSS IN OUT

@@ -1,0 +1,80 @@
+# SKY130 converter schematic
+
+`iv_converter` is the infrared receiver's I-V converter, written by hand in `design/iv/sky130/iv_converter.spice` from nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1 only. Photocurrent enters IN, the summing node of a shunt-feedback TIA whose output OUT sits at VREF (2.2 V). The ambient part of the current leaves IN through the DC path (`dcpath`, the cell that `cells/sky130.tcl` draws and netlists), whose far node A is driven by a unity-gain buffer from node G. The bootstrap capacitor C joins IN to G, so at the signal frequency A follows IN and the path carries almost no signal current. At DC a low-transconductance OTA integrates OUT - VREF onto G, so the path takes whatever ambient current arrives and no DC flows in Rf.
+
+```
+            Cf
+        +---||---+
+        |   Rf   |
+IN -----+--/\/\--+---- OUT        TIA: OTA with + at VREF, - at IN
+ |  |                  |
+ |  C (20 pF)          +--> loop OTA (+ OUT, - VREF) --> G
+ |  |
+ |  G --> buffer --> A
+ |                   |
+ +---- dcpath -------+            IN - R3 - n2 - R2 - n1 - R1 - A, MN1:MN2 = 1:6
+```
+
+| Pin | Use |
+|---|---|
+| VDD | 3.0 V |
+| VSS | ground, the only substrate tie |
+| IN | photodiode anode |
+| OUT | TIA output, quiescent at VREF |
+
+The deep n-well of the DC path (its NW pin) is tied to VDD inside the converter.
+
+## Blocks
+
+| Block | Subcircuit | Build | Current (tt, 27 C) |
+|---|---|---|---|
+| Bias | `iv_bias` | ten 20 kOhm units from VDD into an nfet 5/2 diode (VBN), mirrored into a pfet 10/2 diode (VBP) | 2 x 9.7 uA |
+| Reference | `iv_vref` | 4:11 divider of 20 kOhm units to 2.2 V, then 14.4 MOhm (28 units of 0.35 x 70 um) and 20.4 pF to VSS | 9.8 uA |
+| TIA amplifier | `iv_tia` | nfet pair 4 x 20/1 a side, pfet mirror 2 x 10/1 a side, tail 10 x nfet 5/2 on VBN | 97 uA |
+| Rf | 8 x res_xhigh_po 0.69 x 6.34 um in series | 160 kOhm | |
+| Cf | one MIM 9 x 9 um | 0.17 pF | |
+| DC path | `dcpath` | the drawn cell's netlist | |
+| Buffer | `iv_buffer` | complementary folded-cascode input, NMOS common-source output, 50 uA standing | 240 uA |
+| DC-loop OTA | `iv_loop` | degenerated nfet pair, 1:64 split, cascoded output | 0.32 uA |
+| C | 12 x MIM 29 x 29 um, IN to G | 20.4 pF | |
+
+The supply budget of the plan was 0.65 mA; the schematic draws 0.36 mA at tt and 0.43 mA at ff_85.
+
+### Rf and Cf
+
+Rf is sized from its lowest corner including temperature (finding R5). The kit's model gives res_xhigh_po no temperature coefficient in ngspice (finding R11), so the corner runs see res low (0.85 of nominal) but not the card's coefficient. `tclsh design/studies/rf_value.tcl` probes the eight-unit chain at the nine corners and applies the card's tc1 and tc2 by hand:
+
+| Corner | Model (kOhm) | With the card's coefficient (kOhm) | Of nominal |
+|---|---|---|---|
+| tt_27 | 159.97 | 159.19 | 0.995 |
+| ss_m40 | 183.89 | 217.30 | 1.358 |
+| ff_85 | 135.92 | 118.32 | 0.740 |
+
+The plan's hand figure for res low at 85 C was 0.785 of nominal. The card gives 0.740, because its tc1 is -1.47e-3 - 5e-7 rs per kelvin and res low is 0.85, not 0.91. With 118.3 kOhm and the TIA's loop gain of about 48, the 40 kHz transimpedance at ff_85 would be 101.2 dBOhm, still above 100. The corner runs read 102.4 dBOhm there.
+
+Cf is the smallest MIM that keeps the closed loop's peaking under 0.5 dB at every corner with ideal stand-ins for the buffer and the loop. With 0.17 pF the input pole (Rf with the 5 pF photodiode) and the OTA's 60 MHz or so of gain-bandwidth set the upper edge at 3.3 to 5.8 MHz.
+
+### Bootstrap buffer
+
+The buffer follows G from 2.19 V (10 nA) down to about 0.55 V (300 uA) and 0.45 V at ss_m40, so neither pair alone can do it (finding R2). One 40 uA PMOS tail feeds a PMOS pair and, through a PMOS switch whose gate sits one NMOS gate drop plus 0.25 V above ground, a 1:1 NMOS mirror that tails the NMOS pair. The two tail currents therefore add to 40 uA at every input level, and the loop's bandwidth moves by at most 20% over G. Both pairs fold into one cascode branch that drives the NMOS common-source output, which sinks the path current plus 50 uA from a PMOS source (finding R3). Cc (0.52 pF) returns from A to the NMOS cascode's source rather than to the output stage's gate, so nothing feeds forward to A through it. With a plain Miller capacitor behind the path's load the loop gain flattened near 0.5 and the closed-loop bandwidth fell to about 39 MHz at 300 uA.
+
+### DC-loop OTA
+
+The loop's crossover at 300 uA must stay at or below 10 kHz on the fastest case, which needs Gm of 12 nS or less (finding R1). The pair runs from two 160 nA tails with 2.52 MOhm of res_xhigh_po between its sources, and each side's 64 PMOS load units are copied into the output by one unit, so Gm is about 1/(64 (n R/2 + 1/gm)) with n = 1.25 for the pair's body effect. Gm then follows 1/R, which tracks Rf over the resistor corners. The output units are cascoded, which gives a DC gain above 500 at every corner and output level. `make analysis` prints the hand figure beside the bench: 8.01 against 7.96 nS at tt_27 and 9.31 against 9.26 nS at ff_m40. With the card's temperature coefficient applied by hand the highest Gm is 10.1 nS, at ff_85.
+
+## Benches
+
+| Bench | Deck | Prints |
+|---|---|---|
+| op | .op at 10 nA, 100 nA, 1 uA, 10 uA, 100 uA and 300 uA | dc_shift_mv, idd_ma, buf_track_mv (largest of A - G) |
+| ac | .ac at the same points, 100 Hz to 1 GHz, 50 points a decade | tz_db, tz_change_db, bw_mhz, and each point's tz, bw and peaking |
+| noise | .noise at 10 nA, 30 kHz to 2 MHz on a linear sweep that ends on 2 MHz | in_rms_na |
+| tran | 40 kHz sine of 5 nA peak on 10 nA and on 300 uA, 150 us, amplitude over the last two cycles against .ac at 40 kHz | ac_delta_db |
+| buffer_stab | `iv_buffer` alone behind the DC path, loop broken at INN with 1 kH and 1 F, at G levels that give the six currents | pm_min, bw_min_mhz, and each point's margin, bandwidth and tracking |
+| loop_gm | `iv_loop` alone, inputs at 2.2 V, output held at 0.45, 1.3 and 2.2 V | gm_ns (largest), a0 (smallest), idd_ua |
+
+Every converter bench feeds the photodiode as a current source from its own 3.0 V supply (VPD) with 5 pF, loads OUT with 1 pF and runs on one thread. The bandwidth is found by a walk up from 40 kHz, so a point that never falls 3 dB gives no figure and the row fails for want of one, while tz_db and tz_change_db are still printed (finding R6).
+
+### Operating points
+
+ngspice can report a converged operating point of this circuit that breaks KCL: OUT or IN past the rails, or VREF away from its divider tap although its filter carries no DC. With its default homotopy it did so at ss_27 and ff_27 on the first schematic, and in one of 40 mismatch samples with gmin stepping alone. Each converter bench therefore starts every solve from a clean circuit (`reset`, then the point's current), with gmin stepping and reltol 1e-4, checks those nets, and solves again with reltol 1e-5, 3e-5 and 3e-4 if they fail. A point that never settles prints no figure, so its rows fail. `op_solves` counts the solves. The converter benches' tests (`tests/converter_bench.test`) hold stand-ins that break the check, and each bench must print no figure on them.
