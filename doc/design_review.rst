@@ -63,7 +63,7 @@ Findings on the plan
      - minor
      - The path drop is 1.43 V at tt and up to 1.75 V at ss_m40, so the shift is about 45 mV at a loop gain of 40
      - Budget corrected
-     - Not built yet: dc_shift. The drawn path drops 1.457 V at 300 uA (tt_27) and 1.569 V at ss_m40 on the extracted netlist, about 1.64 V with the resistors' temperature coefficient applied by hand (finding R11); row ``path_drop`` holds it to 1.75 V
+     - Not built yet: dc_shift. The drawn path drops 1.457 V at 300 uA (tt_27) and 1.569 V at ss_m40 on the extracted netlist, about 1.645 V with the resistors' temperature coefficient applied by hand (finding R11); row ``path_drop`` holds it to 1.75 V
    * - R9
      - CI time is unproven
      - minor
@@ -95,7 +95,7 @@ Findings from the built cells
      - serious
      - The model writes the body as r = {expression of the voltage across it}, and ngspice applies the card's tc1 (-2.47e-3 per K) and tc2 to no such resistor. One 20 kOhm unit reads 19958 Ohm at -40 C and 19950 Ohm at 85 C, where the card gives +17% and -14%. The -40 and 85 C corners therefore see no change in R1, R2, R3 or Rf. The plan's 0.785 for res_xhigh_po low at 85 C (R5) can only come from the card
      - Temperature enters res_xhigh_po by hand: ``design/studies/res_tc.tcl`` scales the sheet resistance by the card's coefficients in a copy of the kit's parameter file and reruns a bench. Rf must be sized from the card's value at 85 C, not from the ff_85 corner run
-     - The path drop at 300 uA with the card's coefficient (DC path cell, Temperature coefficient): ss_m40 1.631 V on the schematic against 1.560 V as modelled, inside the 1.75 V of ``path_drop``. Not built yet: the same correction for Rf in iv_sky130 (tz_midband at 85 C)
+     - The path drop at 300 uA with the card's coefficient (DC path cell, Temperature coefficient): ss_m40 1.635 V on the schematic against 1.560 V as modelled, inside the 1.75 V of ``path_drop``. Not built yet: the same correction for Rf in iv_sky130 (tz_midband at 85 C)
 
 Cases from the second review
 ----------------------------

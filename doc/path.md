@@ -71,16 +71,16 @@ The plan expected about 1.6 V at ss and -40 C with the resistors 1.28 times nomi
 
 The kit's res_xhigh_po body is written as r = {expression of the voltage across it}, and ngspice applies no temperature coefficient to such a resistor. One unit reads 19958 Ohm at -40 C and 19950 Ohm at 85 C (tt), although its model card gives tc1 = -2.47e-3 per K and tc2 = 2.7e-6 per K2 about 25 C, which is +17% at -40 C and -14% at 85 C. None of the nine corners therefore sees the ladder move with temperature.
 
-`tclsh design/studies/res_tc.tcl` reruns the path bench on the schematic with the sheet resistance scaled by the card's coefficients in a copy of the kit's parameter file:
+`tclsh design/studies/res_tc.tcl` reruns the path bench on the schematic with the sheet resistance scaled by the card's coefficients in a copy of the kit's parameter file. The card's tc1 depends on the corner's sheet resistance (-1.47e-3 - 5e-7 rs per K), so res high and res low scale a little more and a little less than nominal:
 
 | Corner | Sheet resistance | Drop at 300 uA | Change |
 |---|---|---|---|
 | tt_m40 | x1.172 | 1.5407 V | +61.9 mV |
 | tt_85 | x0.862 | 1.3692 V | -49.9 mV |
-| ss_m40 | x1.172 | 1.6314 V | +71.1 mV |
-| ff_85 | x0.862 | 1.2943 V | -42.4 mV |
+| ss_m40 | x1.182 | 1.6354 V | +75.1 mV |
+| ff_85 | x0.871 | 1.2971 V | -39.7 mV |
 
-With the coefficient and the 9 mV of extraction, ss_m40 reaches about 1.64 V, still 0.11 V inside the 1.75 V limit. The figures are from commit 2312ec8. The same gap matters more for Rf, which the converter draws in res_xhigh_po and which sets the transimpedance directly, so the design review carries it as finding R11.
+With the coefficient and the 9 mV of extraction, ss_m40 reaches about 1.645 V, still 0.1 V inside the 1.75 V limit. The figures are from `res_tc.tcl` at commit c0148c7; the array netlist has since gained junction areas, which carry no DC, and a rerun at 30f5af3 gives the same four drops. An earlier version of the study scaled every corner by the nominal sheet's tc1 and read 1.6314 V at ss_m40. The same gap matters more for Rf, which the converter draws in res_xhigh_po and which sets the transimpedance directly, so the design review carries it as finding R11.
 
 ## Checks
 
