@@ -21,19 +21,19 @@ Findings on the plan
      - serious
      - A 1 uA tail at gm/Id of 17 to 22 per volt gives 134 to 174 nS at a 1:64 split, not 15 nS. At 300 uA the loop crosses at 73 to 119 kHz and the 40 kHz gain falls 6 to 10 dB, so tz_change fails everywhere and opened_c could not count as a catch
      - Gm at most 12 nS at ff_m40 with C 11% low, from a pair near 70 nA or a degenerated pair. DC gain (gm/Id) V_A / 2 of 40 or more, so the output node needs 4.2 GOhm or more
-     - Not built yet: tz_change at 9 corners and 40 samples (iv_sky130), and a loop-OTA bench printing Gm at ff_m40 against the hand value
+     - Built on the schematic (SKY130 converter schematic, DC-loop OTA): ``iv_loop`` is a degenerated pair with a 1:64 split. The bench ``loop_gm`` prints its Gm and gain, held by the rows ``loop_gm`` (12 nS) and ``loop_gain`` (40) through their goals: 9.31 nS at ff_m40 and a gain of at least 524 (``signoff run signoff/iv_sky130.toml`` at a0fb732; every converter figure in this table is from that run). ``make analysis`` compares Gm by hand, 9.31 against 9.26 nS at ff_m40. tz_change holds on the schematic at 9 corners (0.26 dB) and 40 samples (0.75 dB). Not built yet: the same rows on the extracted layout
    * - R2
      - A single-pair buffer cannot follow G
      - serious
      - G runs from 2.19 V at 10 nA to 0.59 V (tt) and 0.44 V (ss_m40) at 300 uA. An NMOS pair is off below about 1.1 V and a PMOS pair above about 1.6 V, so the loop clips and dc_shift reaches about 2 V
      - Complementary input stage with roughly constant gm over 0.35 to 2.2 V
-     - Not built yet: dc_shift at all corners, and the buffer's worst tracking error over the six DC points as a row of our own
+     - Built on the schematic: ``iv_buffer`` has a complementary input stage whose tail current moves from the PMOS to the NMOS pair, so gm stays within 20% over G. dc_shift holds at 9 corners (0.65 mV) and 40 samples (0.77 mV). The op bench prints the largest A - G over the six points, held by the row ``buffer_track`` (30 mV) through its goal: 0.33 mV at ff_85. Not built yet: the same on the extracted layout
    * - R3
      - At 300 uA the bootstrapped path loads IN through the buffer's finite bandwidth
      - serious
      - Behind a buffer of bandwidth f_b the path adds 1/(2 pi f_b R_path) on IN, 4.4 pF at 20 MHz. With a 10 MHz buffer the bandwidth at 300 uA is 1.6 to 1.9 MHz at ss_m40
      - Buffer closed-loop bandwidth of 50 MHz or more with 55 degrees of margin at 10 nA and 300 uA on ss_m40 and ff_85, 50 uA standing current. Cf chosen at both DC ends
-     - Not built yet: bandwidth at all six DC points on all corners, and a buffer loop-gain bench as a row of our own
+     - Built on the schematic: bandwidth holds at all six points on 9 corners (3.31 MHz at ss_85) and 40 samples (3.71 MHz). The bench ``buffer_stab`` breaks the buffer's loop at INN behind the DC path and 5 pF on IN, held by the rows ``buffer_pm`` (55 degrees) and ``buffer_bw`` (50 MHz) through their goals: 73.6 degrees at ff_85 and 83.0 MHz at ss_85. Not built yet: the same on the extracted layout
    * - R4
      - Body effect turns the bootstrapped path into a negative resistance
      - serious
@@ -45,13 +45,13 @@ Findings on the plan
      - serious
      - rhigh at bcs and 85 C is 0.656 of nominal, so Tz is 99.6 dBOhm at A = 30. On SKY130 res low at 85 C gives 101.1 dBOhm
      - Rf sized per kit from its lowest corner including temperature, at least 167 kOhm on SG13G2, Cf retuned at wcs and -40 C
-     - Not built yet: tz_midband at ff_85 on both kits, and a resistor probe per kit against the hand value
+     - SKY130 built on the schematic: Rf is eight 20 kOhm units, 160 kOhm. ``tclsh design/studies/rf_value.tcl`` probes it at the nine corners: 135.9 kOhm at ff_85 as modelled, 118.3 kOhm (0.740 of nominal) with the card's temperature coefficient by hand, where the plan's hand figure was 0.785 (SKY130 converter schematic, Rf and Cf). tz_midband holds at 102.44 dBOhm at ff_85 as modelled, about 101.2 dBOhm with the coefficient. Not built yet: the extracted layout, and SG13G2
    * - R6
      - opened_c can void the ac run instead of failing tz_change
      - minor
      - With C cut the -3 dB point moves to 18 to 35 MHz, a sweep to 10 MHz fails the bw measure, and a voided run is no catch
      - ac sweeps 100 Hz to 1 GHz and computes each figure on its own
-     - Not built yet: the opened_c fault entry must report tz_change failing
+     - Built: the ac bench sweeps 100 Hz to 1 GHz and finds the -3 dB point by a walk, so a point without one prints no bw figure and no error. ``tests/converter_bench.test`` holds a stand-in that never falls 3 dB (tz_db and tz_change_db printed, no bw_mhz, no error). The fault ``opened_c`` cuts C from IN in the schematic and is caught by tz_change (39.0 dB at ff_m40) with the run complete. Not built yet: the same cut in the layout recipe
    * - R7
      - The tz_change budget used the wrong input impedance
      - minor
@@ -95,7 +95,19 @@ Findings from the built cells
      - serious
      - The model writes the body as r = {expression of the voltage across it}, and ngspice applies the card's tc1 (-2.47e-3 per K) and tc2 to no such resistor. One 20 kOhm unit reads 19958 Ohm at -40 C and 19950 Ohm at 85 C, where the card gives +17% and -14%. The -40 and 85 C corners therefore see no change in R1, R2, R3 or Rf. The plan's 0.785 for res_xhigh_po low at 85 C (R5) can only come from the card
      - Temperature enters res_xhigh_po by hand: ``design/studies/res_tc.tcl`` scales the sheet resistance by the card's coefficients in a copy of the kit's parameter file and reruns a bench. Rf must be sized from the card's value at 85 C, not from the ff_85 corner run
-     - The path drop at 300 uA with the card's coefficient (DC path cell, Temperature coefficient): ss_m40 1.635 V on the schematic against 1.560 V as modelled, inside the 1.75 V of ``path_drop``. Not built yet: the same correction for Rf in iv_sky130 (tz_midband at 85 C)
+     - The path drop at 300 uA with the card's coefficient (DC path cell, Temperature coefficient): ss_m40 1.635 V on the schematic against 1.560 V as modelled, inside the 1.75 V of ``path_drop``. The same correction for Rf: ``tclsh design/studies/rf_value.tcl`` gives 118.3 kOhm at ff_85 against 135.9 kOhm as modelled, and tz_midband stays about 1.2 dB above its limit with it (see R5). The rows themselves still cannot see the coefficient
+   * - R12
+     - ngspice reports converged operating points of the converter that break KCL
+     - serious
+     - With the default homotopy the op bench read OUT at -0.43 V and 3.97 V, IN at -2.9 V or 370 V, or VREF at 0.8 V with its divider tap at 2.2 V, at ss_27, ff_27 and in mismatch samples, and each such point fails a row for a reason that is not the circuit's. Where direct Newton or true gmin stepping ran the kit's res_xhigh_po expression into an overflow, ngspice printed an error and the run was void (3 of 40 samples)
+     - Every bench solves each point from a clean circuit with gmin stepping and 1 fS shunts, checks that OUT, IN, A and G are inside the rails and VREF on its tap, and solves again with other gmin-stepping settings. MOS devices carry junction areas in every netlist
+     - ``tests/converter_bench.test`` (a stand-in of each bench that breaks the check must print no figure). ``signoff run`` at a0fb732: every corner and all 40 samples settle, with at most 2 extra solves in a run (``op_solves``)
+   * - R13
+     - The DC-loop OTA's offset drives a DC current through Rf at low light
+     - minor
+     - The loop holds OUT at VREF plus its own offset (sigma 34 mV) and the TIA holds IN at VREF plus its offset, so Rf carries their difference, about 0.2 uA per 34 mV. At 10 nA that is 20 times the photocurrent, and the path carries it backwards with A up to 2.58 V, 0.39 V above IN (40 samples at tt_27). tz_change under mismatch reads 0.75 dB against 0.26 dB at the corners
+     - None yet. A lower-offset loop OTA (larger output units) or a trim would remove it; every row holds with it
+     - Rows ``tz_change_mc`` and ``dc_shift_mc`` on the schematic (0.75 dB, 0.77 mV). Where the extra 0.5 dB comes from has not been studied yet
 
 Cases from the second review
 ----------------------------

@@ -39,6 +39,10 @@ The bodies sit on A because the converter bootstraps A: with the bodies on VSS t
 
 A ladder cell has its taps as pins on metal2 at its edge, and VSS on its guard ring. `dcpath` has the pins IN, A, NW and VSS, and the probe nets n1 and n2 labelled in its top cell.
 
+## The converter schematic
+
+`design/iv/sky130/iv_converter.spice` is the SKY130 I-V converter (`iv_converter`, pins VDD, VSS, IN and OUT), written by hand from nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1. It holds the TIA, the bias and the filtered reference, and uses `iv_buffer` (the bootstrap buffer), `iv_loop` (the DC-loop OTA) and the drawn `dcpath` netlist. The benches `op`, `ac`, `noise` and `tran` measure the specification's rows, and `buffer_stab` and `loop_gm` the blocks alone; `signoff/iv_sky130.toml` runs them on the schematic until the converter layout exists. The SKY130 converter schematic note gives the blocks, the operating-point check of the benches and the figures.
+
 ## Commands
 
 ```
@@ -48,7 +52,7 @@ make check    # unit tests, the build, and signoff run on every configuration
 
 `make check` is what `.ci/run` calls. Both need the tools listed below; `.ci/run` installs the Debian packages it uses.
 
-`make analysis` prints Req(I) of the DC path by equations (3) to (5) of the combined-compensation paper beside the path bench (tt, 27 C). The studies under `design/studies/` run once outside CI: `tclsh design/studies/r4_body.tcl` (path impedance with the bodies on A and on VSS) and `tclsh design/studies/res_tc.tcl` (path drop with res_xhigh_po's temperature coefficient applied by hand).
+`make analysis` prints Req(I) of the DC path by equations (3) to (5) of the combined-compensation paper beside the path bench (tt, 27 C). The studies under `design/studies/` run once outside CI: `tclsh design/studies/r4_body.tcl` (path impedance with the bodies on A and on VSS) `tclsh design/studies/res_tc.tcl` (path drop with res_xhigh_po's temperature coefficient applied by hand) and `tclsh design/studies/rf_value.tcl` (Rf at the nine corners, as modelled and with the coefficient). `make analysis` also prints the DC-loop OTA's Gm and gain by hand beside its bench.
 
 ## Tools
 
@@ -68,8 +72,8 @@ The PDK is read from `$PDK_ROOT` (default `/opt/pdk`).
 ragcell/      the package: core helpers, kit tables, procedures
 cells/        recipes per kit and the runner that writes GDS, netlists and marks
 checks/       the project's own layout checks
-design/iv/    the converter: the DC path's layout procedure, analysis/ (Req by hand)
-design/studies/  one-off studies: centroid gradient, R4 body effect, resistor temperature coefficient
+design/iv/    the converter: the DC path's layout procedure, sky130/ (the schematic), analysis/ (Req and the loop OTA by hand)
+design/studies/  one-off studies: centroid gradient, R4 body effect, resistor temperature coefficient, Rf over corners
 benches/      ngspice decks
 signoff/      configurations, the copied limits, the pending list
 tests/        unit tests, cases/ (inputs we write), faults/ (planted bugs)

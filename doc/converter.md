@@ -52,7 +52,7 @@ Rf is sized from its lowest corner including temperature (finding R5). The kit's
 
 The plan's hand figure for res low at 85 C was 0.785 of nominal. The card gives 0.740, because its tc1 is -1.47e-3 - 5e-7 rs per kelvin and res low is 0.85, not 0.91. With 118.3 kOhm and the TIA's loop gain of about 48, the 40 kHz transimpedance at ff_85 would be 101.2 dBOhm, still above 100. The corner runs read 102.4 dBOhm there.
 
-Cf is the smallest MIM that keeps the closed loop's peaking under 0.5 dB at every corner with ideal stand-ins for the buffer and the loop. With 0.17 pF the input pole (Rf with the 5 pF photodiode) and the OTA's 60 MHz or so of gain-bandwidth set the upper edge at 3.3 to 5.8 MHz.
+Cf was chosen with ideal stand-ins for the buffer and the loop as the smallest MIM that keeps the closed loop's peaking under 0.5 dB at every corner; with the real blocks the largest peaking over the nine corners, 40 samples and six points is 0.39 dB (same run as the results below). With 0.17 pF the input pole (Rf with the 5 pF photodiode) and the OTA's gain-bandwidth (about 60 MHz by hand) set the upper edge at 3.3 to 5.8 MHz.
 
 ### Bootstrap buffer
 
@@ -77,4 +77,36 @@ Every converter bench feeds the photodiode as a current source from its own 3.0 
 
 ### Operating points
 
-ngspice can report a converged operating point of this circuit that breaks KCL: OUT or IN past the rails, or VREF away from its divider tap although its filter carries no DC. With its default homotopy it did so at ss_27 and ff_27 on the first schematic, and in one of 40 mismatch samples with gmin stepping alone. Each converter bench therefore starts every solve from a clean circuit (`reset`, then the point's current), with gmin stepping and reltol 1e-4, checks those nets, and solves again with reltol 1e-5, 3e-5 and 3e-4 if they fail. A point that never settles prints no figure, so its rows fail. `op_solves` counts the solves. The converter benches' tests (`tests/converter_bench.test`) hold stand-ins that break the check, and each bench must print no figure on them.
+ngspice can report a converged operating point of this circuit that breaks KCL: OUT or IN past the rails, or VREF away from its divider tap although its filter carries no DC (design review R12). With the default homotopy it did so at ss_27 and ff_27, and in mismatch samples later. Where direct Newton or true gmin stepping ran the kit's res_xhigh_po expression into an overflow, ngspice printed an error, which voids the run. Each converter bench therefore solves every point from a clean circuit (`reset`, then the point's current) by dynamic gmin stepping with a 1 fS shunt at every node, checks those nets, and solves again with another gminfactor, shunt or reltol if they fail, up to five solves. A point that never settles prints no figure, so its rows fail. `op_solves` counts the solves. The MOS devices of every netlist carry junction areas (ad = 0.29 w), without which the same runs failed three times as often. The converter benches' tests (`tests/converter_bench.test`) hold stand-ins that break the check, and each bench must print no figure on them.
+
+## Results on the schematic
+
+From `signoff run signoff/iv_sky130.toml` at a0fb732, schematic items, 9 corners and 40 mismatch samples at tt_27:
+
+| Row | Limit | Worst corner | Worst sample | Plan |
+|---|---|---|---|---|
+| tz_midband | >= 100 dBOhm | 102.44 (ff_85) | 103.79 | 103 |
+| tz_change | <= 1.5 dB | 0.26 (ss_27) | 0.75 | 1.0 |
+| bandwidth | >= 2 MHz | 3.31 (ss_85) | 3.71 | 2.4 at 300 uA, ss_m40 |
+| dc_shift | <= 150 mV | 0.65 (ss_m40) | 0.77 | 45 |
+| noise | <= 2 nA | 0.73 (ss_85) | 0.65 | 0.9 |
+| supply | <= 1.2 mA | 0.43 (ff_85) | 0.38 | 0.65 |
+| tran_confirm | <= 0.5 dB | 0.0035 (tt_85) | | |
+| buffer_track | <= 30 mV | 0.33 (ff_85) | | |
+| buffer_pm | >= 55 deg | 73.6 (ff_85) | | |
+| buffer_bw | >= 50 MHz | 83.0 (ss_85) | | |
+| loop_gm | <= 12 nS | 9.31 (ff_m40) | | |
+| loop_gain | >= 40 | 524 (ss_85) | | |
+
+The last five are rows of our own. Until the converter layout exists they are stretch rows, and a goal holds the schematic figure of each to its bound, because the layout item of a row cannot stand on the locked pending list. Every layout item of the specification's rows stands on `signoff/pending`.
+
+dc_shift is far below the plan's 45 mV because the loop OTA's gain is above 500, not 40. Under mismatch, the loop's offset (sigma 34 mV) appears on OUT, and Rf carries the difference between it and the TIA's offset, which at 10 nA exceeds the photocurrent and lifts A up to 0.39 V above IN (design review R13). That is where tz_change rises from 0.26 dB at the corners to 0.75 dB in the samples. Every figure is on the schematic, with no temperature coefficient in res_xhigh_po; the extracted layout will add the isolated well's junction on A, the MIM bottom plate on G and the resistors' wiring.
+
+## Faults
+
+| Fault | Patch | Caught by (same run) |
+|---|---|---|
+| mn2_ratio | `cells/sky130.tcl` draws and netlists MN2 as one 20/2 unit, so the mirror is 1:1 | dc_shift, 1244 mV at ss_m40, six corners outside |
+| opened_c | both plates of every C unit stay on G in the converter schematic | tz_change, 39.0 dB at ff_m40, all nine corners outside |
+
+Both runs complete; opened_c moves the -3 dB point of the high-current points to 18 to 46 MHz (a probe at tt_27), which the 1 GHz sweep still finds. The opened_c cut in the layout recipe follows the converter layout.
