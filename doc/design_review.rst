@@ -69,7 +69,7 @@ Findings on the plan
      - minor
      - 174 decks per converter configuration at 5 s each is 14.5 minutes in series, against 60 minutes for all of CI
      - Each issue that adds runs measures the whole CI time
-     - The CI time note (CI time), measured on this machine for the primitives
+     - The CI time note (CI time), measured on this machine for the primitives and for the converter schematic: 463 s for all of CI, 342 s of it iv_sky130's rows
 
 Findings from the built cells
 -----------------------------

@@ -41,7 +41,7 @@ A ladder cell has its taps as pins on metal2 at its edge, and VSS on its guard r
 
 ## The converter schematic
 
-`design/iv/sky130/iv_converter.spice` is the SKY130 I-V converter (`iv_converter`, pins VDD, VSS, IN and OUT), written by hand from nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1. It holds the TIA, the bias and the filtered reference, and uses `iv_buffer` (the bootstrap buffer), `iv_loop` (the DC-loop OTA) and the drawn `dcpath` netlist. The benches `op`, `ac`, `noise` and `tran` measure the specification's rows, and `buffer_stab` and `loop_gm` the blocks alone; `signoff/iv_sky130.toml` runs them on the schematic until the converter layout exists. The SKY130 converter schematic note gives the blocks, the operating-point check of the benches and the figures.
+`design/iv/sky130/iv_converter.spice` is the SKY130 I-V converter (`iv_converter`, pins VDD, VSS, IN and OUT), written directly in SPICE from nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1. It holds the TIA, the bias and the filtered reference, and uses `iv_buffer` (the bootstrap buffer), `iv_loop` (the DC-loop OTA) and the drawn `dcpath` netlist. The benches `op`, `ac`, `noise` and `tran` measure the specification's rows, and `buffer_stab` and `loop_gm` the blocks alone; `signoff/iv_sky130.toml` runs them on the schematic until the converter layout exists. The SKY130 converter schematic note gives the blocks, the operating-point check of the benches and the figures.
 
 ## Commands
 
@@ -52,7 +52,7 @@ make check    # unit tests, the build, and signoff run on every configuration
 
 `make check` is what `.ci/run` calls. Both need the tools listed below; `.ci/run` installs the Debian packages it uses.
 
-`make analysis` prints Req(I) of the DC path by equations (3) to (5) of the combined-compensation paper beside the path bench (tt, 27 C). The studies under `design/studies/` run once outside CI: `tclsh design/studies/r4_body.tcl` (path impedance with the bodies on A and on VSS) `tclsh design/studies/res_tc.tcl` (path drop with res_xhigh_po's temperature coefficient applied by hand) and `tclsh design/studies/rf_value.tcl` (Rf at the nine corners, as modelled and with the coefficient). `make analysis` also prints the DC-loop OTA's Gm and gain by hand beside its bench.
+`make analysis` prints Req(I) of the DC path by equations (3) to (5) of the combined-compensation paper beside the path bench (tt, 27 C). The studies under `design/studies/` run once outside CI: `tclsh design/studies/r4_body.tcl` (path impedance with the bodies on A and on VSS), `tclsh design/studies/res_tc.tcl` (path drop with res_xhigh_po's temperature coefficient applied by hand) and `tclsh design/studies/rf_value.tcl` (Rf at the nine corners, as modelled and with the coefficient). `make analysis` also prints the DC-loop OTA's Gm and gain by hand beside its bench.
 
 ## Tools
 

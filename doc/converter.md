@@ -1,6 +1,6 @@
 # SKY130 converter schematic
 
-`iv_converter` is the infrared receiver's I-V converter, written by hand in `design/iv/sky130/iv_converter.spice` from nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1 only. Photocurrent enters IN, the summing node of a shunt-feedback TIA whose output OUT sits at VREF (2.2 V). The ambient part of the current leaves IN through the DC path (`dcpath`, the cell that `cells/sky130.tcl` draws and netlists), whose far node A is driven by a unity-gain buffer from node G. The bootstrap capacitor C joins IN to G, so at the signal frequency A follows IN and the path carries almost no signal current. At DC a low-transconductance OTA integrates OUT - VREF onto G, so the path takes whatever ambient current arrives and no DC flows in Rf.
+`iv_converter` is the infrared receiver's I-V converter, written directly in SPICE in `design/iv/sky130/iv_converter.spice` from nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1 only. Photocurrent enters IN, the summing node of a shunt-feedback TIA whose output OUT sits at VREF (2.2 V). The ambient part of the current leaves IN through the DC path (`dcpath`, the cell that `cells/sky130.tcl` draws and netlists), whose far node A is driven by a unity-gain buffer from node G. The bootstrap capacitor C joins IN to G, so at the signal frequency A follows IN and the path carries almost no signal current. At DC a low-transconductance OTA integrates OUT - VREF onto G, so the path takes whatever ambient current arrives and no DC flows in Rf.
 
 ```
             Cf
@@ -38,7 +38,7 @@ The deep n-well of the DC path (its NW pin) is tied to VDD inside the converter.
 | DC-loop OTA | `iv_loop` | degenerated nfet pair, 1:64 split, cascoded output | 0.32 uA |
 | C | 12 x MIM 29 x 29 um, IN to G | 20.4 pF | |
 
-The supply budget of the plan was 0.65 mA; the schematic draws 0.36 mA at tt and 0.43 mA at ff_85.
+The supply budget of the plan was 0.65 mA; the schematic draws 0.36 mA at tt_27 and 0.43 mA at ff_85 (op bench, run a0fb732). The block currents in the table are from a probe of the same netlist at tt_27.
 
 ### Rf and Cf
 
@@ -60,7 +60,7 @@ The buffer follows G from 2.19 V (10 nA) down to about 0.55 V (300 uA) and 0.45 
 
 ### DC-loop OTA
 
-The loop's crossover at 300 uA must stay at or below 10 kHz on the fastest case, which needs Gm of 12 nS or less (finding R1). The pair runs from two 160 nA tails with 2.52 MOhm of res_xhigh_po between its sources, and each side's 64 PMOS load units are copied into the output by one unit, so Gm is about 1/(64 (n R/2 + 1/gm)) with n = 1.25 for the pair's body effect. Gm then follows 1/R, which tracks Rf over the resistor corners. The output units are cascoded, which gives a DC gain above 500 at every corner and output level. `make analysis` prints the hand figure beside the bench: 8.01 against 7.96 nS at tt_27 and 9.31 against 9.26 nS at ff_m40. With the card's temperature coefficient applied by hand the highest Gm is 10.1 nS, at ff_85.
+The loop's crossover at 300 uA must stay at or below 10 kHz on the fastest case, which needs Gm of 12 nS or less (finding R1). The pair runs from two 160 nA tails with 2.52 MOhm of res_xhigh_po between its sources, and each side's 64 PMOS load units are copied into the output by one unit, so Gm is about 1/(64 (n R/2 + 1/gm)) with n = 1.25 for the pair's body effect. Gm then follows 1/R, which tracks Rf over the resistor corners. The output units are cascoded, which gives a DC gain above 500 at every corner and output level. `make analysis` prints the hand figure beside the bench: 8.01 against 7.96 nS at tt_27 and 9.31 against 9.26 nS at ff_m40. A probe of the loop_gm bench with the sheet resistance scaled by the card's coefficient, as `res_tc.tcl` does it (the probe deck is not in the repository), read at most 10.1 nS, at ff_85.
 
 ## Benches
 
