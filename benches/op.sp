@@ -20,16 +20,17 @@ foreach point 10n 100n 1u 10u 100u 300u
 
   * ngspice can report convergence on a state that breaks KCL (a node past
   * the rails, or VREF off its divider while its filter carries no DC), so
-  * each point is checked and, if need be,
-  * solved again with other gmin-stepping settings
+  * each point is checked and, if need be, solved again with other
+  * gmin-stepping settings
   let const.settled = 0
   foreach attempt 1 2 3 4 5
     if const.settled eq 0
       * every solve starts from a clean circuit, since one that began at the
       * last point's state has landed on a false one in a mismatch sample.
-      * rshunt (1 fS at every node) keeps nodes that only gates reach from
-      * going singular in gmin stepping, where they ran the kit's res_xhigh_po
-      * expression into an overflow; it is under 0.1% of G's own conductance.
+      * rshunt (1 or 10 fS at every node) keeps nodes that only gates reach
+      * from going singular in gmin stepping, where they ran the kit's
+      * res_xhigh_po expression into an overflow; it is under 0.3% of G's own
+      * conductance. The rail check assumes the corners' 3 V supply.
       reset
       alter iin dc = $point
       if $attempt eq 1
