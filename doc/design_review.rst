@@ -100,7 +100,7 @@ Findings from the built cells
      - ngspice reports converged operating points of the converter that break KCL
      - serious
      - With the default homotopy the op bench read OUT at -0.43 V and 3.97 V, IN at -2.9 V or 370 V, or VREF at 0.8 V with its divider tap at 2.2 V, at ss_27, ff_27 and in mismatch samples, and each such point fails a row for a reason that is not the circuit's. Where direct Newton or true gmin stepping ran the kit's res_xhigh_po expression into an overflow, ngspice printed an error and the run was void (3 of 40 samples)
-     - Every bench solves each point from a clean circuit with gmin stepping and 1 fS shunts, checks that OUT, IN, A and G are inside the rails and VREF on its tap, and solves again with other gmin-stepping settings. MOS devices carry junction areas in every netlist
+     - Every bench solves each point from a clean circuit with gmin stepping and 1 fS shunts (10 fS in one retry), checks that OUT, IN, A and G are inside the rails and VREF on its tap, and solves again with other gmin-stepping settings. MOS devices carry junction areas in every netlist
      - ``tests/converter_bench.test`` (a stand-in of each bench that breaks the check must print no figure). ``signoff run`` at a0fb732: every corner and all 40 samples settle, with at most 2 extra solves in a run (``op_solves``)
    * - R13
      - The DC-loop OTA's offset drives a DC current through Rf at low light

@@ -77,7 +77,7 @@ Every converter bench feeds the photodiode as a current source from its own 3.0 
 
 ### Operating points
 
-ngspice can report a converged operating point of this circuit that breaks KCL: OUT or IN past the rails, or VREF away from its divider tap although its filter carries no DC (design review R12). With the default homotopy it did so at ss_27 and ff_27, and in mismatch samples later. Where direct Newton or true gmin stepping ran the kit's res_xhigh_po expression into an overflow, ngspice printed an error, which voids the run. Each converter bench therefore solves every point from a clean circuit (`reset`, then the point's current) by dynamic gmin stepping with a 1 fS shunt at every node, checks those nets, and solves again with another gminfactor, shunt or reltol if they fail, up to five solves. A point that never settles prints no figure, so its rows fail. `op_solves` counts the solves. The MOS devices of every netlist carry junction areas (ad = 0.29 w), without which the same runs failed three times as often. The converter benches' tests (`tests/converter_bench.test`) hold stand-ins that break the check, and each bench must print no figure on them.
+ngspice can report a converged operating point of this circuit that breaks KCL: OUT or IN past the rails, or VREF away from its divider tap although its filter carries no DC (design review R12). With the default homotopy it did so at ss_27 and ff_27, and in mismatch samples later. Where direct Newton or true gmin stepping ran the kit's res_xhigh_po expression into an overflow, ngspice printed an error, which voids the run. Each converter bench therefore solves every point from a clean circuit (`reset`, then the point's current) by dynamic gmin stepping with a 1 fS shunt at every node (10 fS in one retry), checks those nets, and solves again with another gminfactor, shunt or reltol if they fail, up to five solves. A point that never settles prints no figure, so its rows fail. `op_solves` counts the solves. The MOS devices of every netlist carry junction areas (ad = 0.29 w), without which the same runs failed three times as often. The converter benches' tests (`tests/converter_bench.test`) hold stand-ins that break the check, and each bench must print no figure on them.
 
 ## Results on the schematic
 
