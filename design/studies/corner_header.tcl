@@ -45,3 +45,13 @@ proc card_factor {sheet temperature} {
     return [expr {1 + $tc1 * $step + 2.7e-6 * $step * $step}]
 }
 
+# one figure of a finished study run, or "" after a line on stderr when the run failed
+proc study_figure {study label handle name} {
+    set result [ratio::finish $handle]
+    set value [ratio::figure $result $name]
+    if {[dict get $result code] || [llength [dict get $result errors]] || $value eq ""} {
+        puts stderr "$study: $label failed; see [dict get $result log]"
+        return ""
+    }
+    return $value
+}

@@ -40,10 +40,8 @@ set status 0
 puts [format "%-8s %-8s %8s %10s" corner rs drop_300u change]
 foreach run $runs {
     lassign $run corner kind scale handle
-    set result [ratio::finish $handle]
-    set drop [ratio::figure $result drop_300u]
-    if {[dict get $result code] || [llength [dict get $result errors]] || $drop eq ""} {
-        puts stderr "res_tc: $corner $kind failed; see [dict get $result log]"
+    set drop [study_figure res_tc "$corner $kind" $handle drop_300u]
+    if {$drop eq ""} {
         set status 2
         continue
     }

@@ -33,10 +33,8 @@ set nominal ""
 puts [format "%-8s %10s %10s %10s %8s" corner model_kohm card_kohm hand_kohm card/nom]
 foreach run $runs {
     lassign $run corner res temperature handle
-    set result [ratio::finish $handle]
-    set value [ratio::figure $result rf]
-    if {[dict get $result code] || [llength [dict get $result errors]] || $value eq ""} {
-        puts stderr "rf_value: $corner failed; see [dict get $result log]"
+    set value [study_figure rf_value $corner $handle rf]
+    if {$value eq ""} {
         set status 2
         continue
     }
