@@ -44,6 +44,10 @@ analysis: cells
 	PDK_ROOT=$(PDK_ROOT) tclsh design/iv/analysis/req_model.tcl
 	PDK_ROOT=$(PDK_ROOT) tclsh design/iv/analysis/req.tcl
 	tclsh design/iv/analysis/loop_gm.tcl
+	PDK_ROOT=$(PDK_ROOT) tclsh design/iv/analysis/tf_values.tcl
+	tclsh design/iv/analysis/tf.tcl
+	PDK_ROOT=$(PDK_ROOT) tclsh design/iv/analysis/noise_sum.tcl
+	PDK_ROOT=$(PDK_ROOT) tclsh design/iv/analysis/dc_sweep.tcl
 
 clean:
 	rm -rf build

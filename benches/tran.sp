@@ -44,13 +44,22 @@ foreach point 10n 300u
         option noopiter rshunt=1e15 gminfactor=10 reltol=1e-3
       end
       let const.tries = const.tries + 1
-      tran 250n 150u 0 250n
-      let outside = (v(out)[0] lt -0.05) + (v(out)[0] gt 3.05) + (v(in)[0] lt -0.05) + (v(in)[0] gt 3.05)
-      let outside = outside + (v(xdut.a)[0] lt -0.05) + (v(xdut.a)[0] gt 3.05)
-      let outside = outside + (v(xdut.g)[0] lt -0.05) + (v(xdut.g)[0] gt 3.05)
-      let divider = abs(v(xdut.vref)[0] - v(xdut.xref.tap)[0])
+      * the same solve as an op first, so that a false state is refused before
+      * a transient runs on it (one at IN = 70 kV crawled for 30 minutes)
+      op
+      let outside = (v(out) lt -0.05) + (v(out) gt 3.05) + (v(in) lt -0.05) + (v(in) gt 3.05)
+      let outside = outside + (v(xdut.a) lt -0.05) + (v(xdut.a) gt 3.05)
+      let outside = outside + (v(xdut.g) lt -0.05) + (v(xdut.g) gt 3.05)
+      let divider = abs(v(xdut.vref) - v(xdut.xref.tap))
       if outside eq 0 & divider lt 1m
-        let const.settled = 1
+        tran 250n 150u 0 250n
+        let outside = (v(out)[0] lt -0.05) + (v(out)[0] gt 3.05) + (v(in)[0] lt -0.05) + (v(in)[0] gt 3.05)
+        let outside = outside + (v(xdut.a)[0] lt -0.05) + (v(xdut.a)[0] gt 3.05)
+        let outside = outside + (v(xdut.g)[0] lt -0.05) + (v(xdut.g)[0] gt 3.05)
+        let divider = abs(v(xdut.vref)[0] - v(xdut.xref.tap)[0])
+        if outside eq 0 & divider lt 1m
+          let const.settled = 1
+        end
       end
     end
   end

@@ -57,13 +57,13 @@ Findings on the plan
      - minor
      - Rf/(1+A) is 4.84 kOhm at A = 30, not 3 kOhm, so bootstrap leakage is 0.67 dB and the total about 1.0 dB
      - Budget corrected, tracking error carried as its own line (4.9% or less at ss_m40)
-     - Not built yet: tz_change. The drawn path is 1.735 kOhm at 300 uA (R4 study), not 1.8 kOhm, which puts the leakage at 0.70 dB
+     - On the schematic (SKY130 converter: schematic results, run A: ``signoff sim signoff/iv_sky130.toml op ac noise tran buffer_stab loop_gm --schematic --samples 40`` at 9c8f414): tz_change is 0.261 dB at ss_27 and 0.749 dB in sample 19. The equation (13) study (``tclsh design/iv/analysis/tf.tcl``, tt_27) splits it: the bootstrap leaks 0.002 dB (1 - A/G = 1.5e-4 + j4.9e-4 at 300 uA), and the DC loop gives +0.26 dB, a rise set by the loop OTA's 17 degree lag at 40 kHz. The 4.9% line proved the wrong measure: 1 - A/IN is 7.8% at ss_m40 and 12.8% at ff_m40 with tz_change at 0.26 and 0.22 dB. Not built yet: the bottom plate on G and the extracted layout
    * - R8
      - The dc_shift budget assumed a 1.2 V swing of A
      - minor
      - The path drop is 1.43 V at tt and up to 1.75 V at ss_m40, so the shift is about 45 mV at a loop gain of 40
      - Budget corrected
-     - Not built yet: dc_shift. The drawn path drops 1.457 V at 300 uA (tt_27) and 1.569 V at ss_m40 on the extracted netlist, about 1.645 V with the resistors' temperature coefficient applied by hand (finding R11); row ``path_drop`` holds it to 1.75 V
+     - The drawn path drops 1.457 V at 300 uA (tt_27) and 1.569 V at ss_m40 on the extracted netlist, about 1.645 V with the resistors' temperature coefficient applied by hand (finding R11); row ``path_drop`` holds it to 1.75 V. On the schematic (run A as in R7) dc_shift is 0.651 mV at ss_m40 and 0.769 mV in sample 14: the loop OTA's gain is 2300 to 3100 near A's level, not 40. ``tclsh design/iv/analysis/dc_sweep.tcl`` gives the same 0.516 mV at tt_27 from one .dc sweep as from the op bench. Not built yet: the extracted layout
    * - R9
      - CI time is unproven
      - minor
@@ -101,13 +101,19 @@ Findings from the built cells
      - serious
      - With the default homotopy the op bench read OUT at -0.43 V and 3.97 V, IN at -2.9 V or 370 V, or VREF at 0.8 V with its divider tap at 2.2 V, at ss_27, ff_27 and in mismatch samples, and each such point fails a row for a reason that is not the circuit's. Where direct Newton or true gmin stepping ran the kit's res_xhigh_po expression into an overflow, ngspice printed an error and the run was void (3 of 40 samples)
      - Every bench solves each point from a clean circuit with gmin stepping and 1 fS shunts (10 fS in one retry), checks that OUT, IN, A and G are inside the rails and VREF on its tap, and solves again with other gmin-stepping settings. MOS devices carry junction areas in every netlist
-     - ``tests/converter_bench.test`` (a stand-in of each bench that breaks the check must print no figure). ``signoff run`` at a0fb732: every corner and all 40 samples settle, with at most 2 extra solves in a run (``op_solves``)
+     - ``tests/converter_bench.test`` (a stand-in of each bench that breaks the check must print no figure). ``signoff run`` at a0fb732: every corner and all 40 samples settle, with at most 2 extra solves in a run (``op_solves``). The tran bench checked its first time point only after the transient, and one false start (tt_m40, mismatch sample 9, IN at 70.8 kV) ran for 30 minutes until signoff stopped it; it now solves and checks an op first (SKY130 converter: schematic results, mismatch and the tran bench). A .dc sweep that starts each point from the last lands on a false state at 2 of its 47 points (``dc_sweep.tcl``), so continuation is no cure either
    * - R13
      - The DC-loop OTA's offset drives a DC current through Rf at low light
      - minor
      - The loop holds OUT at VREF plus its own offset (sigma 34 mV) and the TIA holds IN at VREF plus its offset, so Rf carries their difference, about 0.2 uA per 34 mV. At 10 nA that is 20 times the photocurrent, and the path carries it backwards with A up to 2.58 V, 0.39 V above IN (40 samples at tt_27). tz_change under mismatch reads 0.75 dB against 0.26 dB at the corners
      - None yet. A lower-offset loop OTA (larger output units) or a trim would remove it; every row holds with it
      - Rows ``tz_change_mc`` and ``dc_shift_mc`` on the schematic (0.75 dB, 0.77 mV). Where the extra 0.5 dB comes from has not been studied yet
+   * - R14
+     - .noise gives the kit's res_xhigh_po body no thermal noise
+     - serious
+     - The kit writes the body as r = {expression of the voltage across it}, which ngspice turns into a noiseless behavioural source, the cause of R11 as well. Only the heads (1.5 kOhm of Rf's 160 kOhm) make noise, so Rf's share of the input noise reads 0.044 nA against 0.452 nA by hand and the path's 0.018 against 0.182 nA (tt_27, 10 nA). The noise row reads 0.617 nA where the circuit makes about 0.785 nA, and 0.725 nA at its worst corner where it makes about 0.925 nA (ff_85)
+     - The body noise is added by hand: ``design/studies/noise_completed.tcl`` puts 4kT/R of Rf and the path back at each corner, with R scaled by the corner's sheet resistance and the card's temperature coefficient. The noise row holds with it (0.925 nA, 1.08 nA of margin). The row itself cannot see it
+     - ``tclsh design/iv/analysis/noise_sum.tcl`` (hand terms beside the .noise breakdown, failing when the TIA's thermal term is off by more than 1.5 either way), ``tests/noise_sum.test``; SKY130 converter: schematic results, second simulations. Every other res_xhigh_po in the converter (bias, reference, loop degeneration) is equally noiseless in .noise and is not added. They reach IN only as common mode, through the 540 Hz reference filter or through the slow loop; a rough hand estimate for the loop's 2.52 MOhm (Gm^2 4kT R over 2 MHz) gives about 0.002 nA at G
 
 Cases from the second review
 ----------------------------
@@ -132,7 +138,7 @@ These came from a second reading of the plan and the specification. Each held fo
      - The crossing check runs only the bench that cannot see the AC rows
      - The shortest bench is op, which prints only dc_shift_mv and idd_ma. With ff transistors and high resistors Rf/(1+A) rises while the transistors' part of the path falls, so the buffer's tracking error takes more signal than at ss_m40, where the 4.9% line was set
      - op, ac, noise and tran at every mixed transistor and passive crossing, at -40, 27 and 85 C, before the corners count as closed
-     - Not built yet (crossings follow the converter layout); on ``signoff/pending`` as ``brief:crossings:all_benches``
+     - On the schematic: op, ac, noise and tran at ss and ff with nominal passives, ss with low and ff with high passives at -40, 27 and 85 C (SKY130 converter: crossings); every row holds. Not built yet: the same on the extracted layout; on ``signoff/pending`` as ``brief:crossings:all_benches``
    * - S3
      - The signed-off fuse bank cannot be given a blown bit
      - With the eight links inside fuse_bank, a bench resistor can only sit in parallel with an intact link, so every pattern reads as intact, and an unstated blown resistance lets any reference pass

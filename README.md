@@ -52,7 +52,7 @@ make check    # unit tests, the build, and signoff run on every configuration
 
 `make check` is what `.ci/run` calls. Both need the tools listed below; `.ci/run` installs the Debian packages it uses.
 
-`make analysis` prints Req(I) of the DC path by equations (3) to (5) of the combined-compensation paper beside the path bench (tt, 27 C). The studies under `design/studies/` run once outside CI: `tclsh design/studies/r4_body.tcl` (path impedance with the bodies on A and on VSS), `tclsh design/studies/res_tc.tcl` (path drop with res_xhigh_po's temperature coefficient applied by hand) and `tclsh design/studies/rf_value.tcl` (Rf at the nine corners, as modelled and with the coefficient). `make analysis` also prints the DC-loop OTA's Gm and gain by hand beside its bench.
+`make analysis` prints Req(I) of the DC path by equations (3) to (5) of the combined-compensation paper beside the path bench (tt, 27 C). The studies under `design/studies/` run once outside CI: `tclsh design/studies/r4_body.tcl` (path impedance with the bodies on A and on VSS), `tclsh design/studies/res_tc.tcl` (path drop with res_xhigh_po's temperature coefficient applied by hand) and `tclsh design/studies/rf_value.tcl` (Rf at the nine corners, as modelled and with the coefficient). `make analysis` also prints the DC-loop OTA's Gm and gain by hand beside its bench, equation (13) with our element values beside the .ac at 40 kHz (`tf.tcl`, values from `tf_values.tcl`), the input noise's three main terms by hand beside the .noise breakdown (`noise_sum.tcl`) and dc_shift from one .dc sweep beside the op bench (`dc_sweep.tcl`); it takes about 5 minutes. The schematic's characterisation over corners, samples and crossings runs outside CI, as "SKY130 converter: schematic results over corners and mismatch" and "SKY130 converter: crossings" say, with `design/studies/figure_tables.tcl` writing their figure tables and `design/studies/noise_completed.tcl` adding the resistor body noise that .noise leaves out.
 
 ## Tools
 
@@ -72,7 +72,7 @@ The PDK is read from `$PDK_ROOT` (default `/opt/pdk`).
 ragcell/      the package: core helpers, kit tables, procedures
 cells/        recipes per kit and the runner that writes GDS, netlists and marks
 checks/       the project's own layout checks
-design/iv/    the converter: the DC path's layout procedure, sky130/ (the schematic), analysis/ (Req and the loop OTA by hand)
+design/iv/    the converter: the DC path's layout procedure, sky130/ (the schematic), analysis/ (Req, the loop OTA, equation (13), noise and dc_shift by hand or by a second simulation), crossings/ (the crossing corners, run outside CI)
 design/studies/  one-off studies: centroid gradient, R4 body effect, resistor temperature coefficient, Rf over corners
 benches/      ngspice decks
 signoff/      configurations, the copied limits, the pending list

@@ -79,6 +79,8 @@ Every converter bench feeds the photodiode as a current source from its own 3.0 
 
 ngspice can report a converged operating point of this circuit that breaks KCL: OUT or IN past the rails, or VREF away from its divider tap although its filter carries no DC (design review R12). With the default homotopy it did so at ss_27 and ff_27, and in mismatch samples later. Where direct Newton or true gmin stepping ran the kit's res_xhigh_po expression into an overflow, ngspice printed an error, which voids the run. Each converter bench therefore solves every point from a clean circuit (`reset`, then the point's current) by dynamic gmin stepping with a 1 fS shunt at every node (10 fS in one retry), checks those nets, and solves again with another gminfactor, shunt or reltol if they fail, up to five solves. A point that never settles prints no figure, so its rows fail. `op_solves` counts the solves. The MOS devices of every netlist carry junction areas (ad = 0.29 w), without which the same runs failed three times as often. The converter benches' tests (`tests/converter_bench.test`) hold stand-ins that break the check, and each bench must print no figure on them.
 
+The tran bench solves an op with the same settings before each transient and runs the transient only on a state that passes the check, then checks its first time point as well. Before that change one mismatch sample started its transient at IN = 70.8 kV and ran until signoff stopped it (SKY130 converter: schematic results).
+
 ## Results on the schematic
 
 From `signoff run signoff/iv_sky130.toml` at a0fb732, schematic items, 9 corners and 40 mismatch samples at tt_27:
@@ -100,7 +102,9 @@ From `signoff run signoff/iv_sky130.toml` at a0fb732, schematic items, 9 corners
 
 The last five are rows of our own. Until the converter layout exists they are stretch rows, and a goal holds the schematic figure of each to its bound, because the layout item of a row cannot stand on the locked pending list. Every layout item of the specification's rows stands on `signoff/pending`.
 
-dc_shift is far below the plan's 45 mV because the loop OTA's gain is above 500, not 40. Under mismatch, the loop's offset (sigma 34 mV) appears on OUT, and Rf carries the difference between it and the TIA's offset, which at 10 nA exceeds the photocurrent and lifts A up to 0.39 V above IN (design review R13). That is where tz_change rises from 0.26 dB at the corners to 0.75 dB in the samples. Every figure is on the schematic, with no temperature coefficient in res_xhigh_po; the extracted layout will add the isolated well's junction on A, the MIM bottom plate on G and the resistors' wiring.
+dc_shift is far below the plan's 45 mV because the loop OTA's gain is above 500, not 40. Under mismatch, the loop's offset (sigma 34 mV) appears on OUT, and Rf carries the difference between it and the TIA's offset, which at 10 nA exceeds the photocurrent and lifts A up to 0.39 V above IN (design review R13). That is where tz_change rises from 0.26 dB at the corners to 0.75 dB in the samples. The noise row leaves out the thermal noise of every res_xhigh_po body (design review R14); with Rf's and the path's added by hand the worst corner is 0.92 nA. Every figure is on the schematic, with no temperature coefficient in res_xhigh_po; the extracted layout will add the isolated well's junction on A, the MIM bottom plate on G and the resistors' wiring.
+
+The margins over every corner, sample and crossing, the budgets against these figures, and the second simulations of noise and dc_shift are in "SKY130 converter: schematic results over corners and mismatch" and "SKY130 converter: crossings". Equation (13) of the combined-compensation paper is set beside this circuit in "Equation (13) beside the SKY130 converter".
 
 ## Faults
 
