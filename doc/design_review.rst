@@ -63,7 +63,7 @@ Findings on the plan
      - minor
      - The path drop is 1.43 V at tt and up to 1.75 V at ss_m40, so the shift is about 45 mV at a loop gain of 40
      - Budget corrected
-     - The drawn path drops 1.457 V at 300 uA (tt_27) and 1.569 V at ss_m40 on the extracted netlist, about 1.645 V with the resistors' temperature coefficient applied by hand (finding R11); row ``path_drop`` holds it to 1.75 V. On the schematic (run A as in R7) dc_shift is 0.651 mV at ss_m40 and 0.769 mV in sample 14: the loop OTA's gain is 2300 to 3100 near A's level, not 40. ``tclsh design/iv/analysis/dc_sweep.tcl`` gives the same 0.516 mV at tt_27 from one .dc sweep as from the op bench. Not built yet: the extracted layout
+     - The drawn path drops 1.457 V at 300 uA (tt_27) and 1.569 V at ss_m40 on the extracted netlist, about 1.645 V with the resistors' temperature coefficient applied by hand (finding R11); row ``path_drop`` holds it to 1.75 V. On the schematic (run A as in R7) dc_shift is 0.651 mV at ss_m40 and 0.769 mV in sample 14: the loop OTA's gain is 524 to 3100 over G's swing, not 40. ``tclsh design/iv/analysis/dc_sweep.tcl`` gives the same 0.516 mV at tt_27 from one .dc sweep as from the op bench. Not built yet: the extracted layout
    * - R9
      - CI time is unproven
      - minor

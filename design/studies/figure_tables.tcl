@@ -25,7 +25,7 @@ proc shown {value} {
     format %.6g $value
 }
 
-proc main {arguments} {
+proc figure_tables_main {arguments} {
     if {[llength $arguments] < 4} {
         error "figure_tables: usage: figure_tables.tcl RUN_FOLDER OUT.md TITLE NOTE \[CORNER ...\]"
     }
@@ -109,7 +109,9 @@ proc main {arguments} {
     close $stream
 }
 
-if {[catch {main $argv} message]} {
-    puts stderr $message
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {figure_tables_main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

@@ -24,6 +24,16 @@ proc corner_of {run} {
     list [dict get {nomp 2000 highp 2300 lowp 1700} $passives] [expr {$temperature eq "m40" ? -40 : $temperature}]
 }
 
+# scale of the resistors, the added noise and the completed noise in nA, for one run
+proc completed {run simulated rf rp} {
+    set band [expr {2e6 - 30e3}]
+    lassign [corner_of $run] sheet celsius
+    set scale [expr {$sheet / 2000.0 * [card_factor $sheet $celsius]}]
+    set kt [expr {1.380649e-23 * ($celsius + 273.15)}]
+    set added [expr {sqrt(4 * $kt * $band * (1 / ($rf * $scale) + 1 / ($rp * $scale))) * 1e9}]
+    list $scale $added [expr {sqrt($simulated ** 2 + $added ** 2)}]
+}
+
 proc noise_of {log} {
     if {![file readable $log]} { return "" }
     set stream [open $log]
@@ -35,7 +45,7 @@ proc noise_of {log} {
     return ""
 }
 
-proc main {arguments} {
+proc noise_completed_main {arguments} {
     global root
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
         error "noise_completed: usage: noise_completed.tcl RUN_FOLDER \[VALUES\]"
@@ -44,7 +54,6 @@ proc main {arguments} {
     set values [tf::read_values [expr {[llength $arguments] == 2 ? [lindex $arguments 1] : [file join $root build analysis tf_values.txt]}]]
     set rf [dict get $values rf]
     set rp [dict get $values rp_10n]
-    set band [expr {2e6 - 30e3}]
     set runs [lsort -dictionary [lmap path [glob -nocomplain -types d -directory $folder *] { file tail $path }]]
     if {![llength $runs]} {
         error "noise_completed: $folder holds no noise runs"
@@ -59,11 +68,7 @@ proc main {arguments} {
             set failed 1
             continue
         }
-        lassign [corner_of $run] sheet celsius
-        set scale [expr {$sheet / 2000.0 * [card_factor $sheet $celsius]}]
-        set kt [expr {1.380649e-23 * ($celsius + 273.15)}]
-        set added [expr {sqrt(4 * $kt * $band * (1 / ($rf * $scale) + 1 / ($rp * $scale))) * 1e9}]
-        set completed [expr {sqrt($simulated ** 2 + $added ** 2)}]
+        lassign [completed $run $simulated $rf $rp] scale added completed
         puts [format "%-20s %8.4f %9.2f %9.1f %8.4f %10.4f" $run $simulated [expr {$rf * $scale / 1e3}] \
                   [expr {$rp * $scale / 1e3}] $added $completed]
         if {$worst eq "" || $completed > [lindex $worst 1]} {
@@ -77,8 +82,10 @@ proc main {arguments} {
     return $failed
 }
 
-if {[catch {main $argv} status]} {
-    puts stderr $status
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {noise_completed_main $argv} status]} {
+        puts stderr $status
+        exit 1
+    }
+    exit $status
 }
-exit $status

@@ -43,7 +43,7 @@ With A exactly equal to G and the loop removed, this model is equation (13) time
 
 ## Result
 
-Run: `tclsh design/iv/analysis/tf_values.tcl && tclsh design/iv/analysis/tf.tcl`, at the commit that added this note. The schematic is that of 9c8f414.
+Run: `tclsh design/iv/analysis/tf_values.tcl && tclsh design/iv/analysis/tf.tcl`, at 6436f6d. The schematic is that of 9c8f414.
 
 | Point | Eq. (13) as printed | Eq. (13) x G | Model, loop left out | Model | .ac | Model - .ac |
 |---|---|---|---|---|---|---|
@@ -60,7 +60,10 @@ The model gives 1 - A/IN as -0.0256 - j0.0754 at 300 uA, and the .ac gives -0.02
 1. **Equation (12).** It takes Vout as I_Rf x R_feq. R_feq = Rf/(G + 1) is the amplifier's input resistance, so equations (12) and (13) give the voltage at the amplifier's input. The output is -G times that: 69.2 dBOhm as printed, 103.9 dBOhm times G.
 2. **rc.** In the paper rc is the collector resistance of Q4. In ours it is the loop OTA's output resistance, about 300 GOhm. At 40 kHz, s rc C is about 1.5e6. Equation (13) therefore makes the path infinite, and its result does not depend on the DC current (change 0.000 dB).
 3. **Bootstrap.** Equation (8) assumes that the node above the path follows the input exactly. Our buffer leaves 1 - A/G = 1.5e-4 + j4.9e-4 at 300 uA. Against Rp0 = 1.7 kOhm that moves the gain by 0.002 dB; this is the "loop left out" column. The budget of architecture section 1.5 set aside 0.7 dB for this leakage (a 3% tracking error). That is forty times the buffer's real error, so the budget was pessimistic here.
-4. **DC loop.** In the paper the DC loop sits in the TIA (R7, Q1 to Q5) and equation (13) has no term for it. Ours drives G from OUT, and at 40 kHz this term is the whole of tz_change. The loop OTA's current lags OUT by 17 degrees at 40 kHz (7.20 - j2.26 nS). That lag gives the loop's share of IN - A a negative real part (-0.0256 of IN). Through Rp0 = 1.7 kOhm at 300 uA it acts as a negative conductance of about -15 uS. This is 4% of the input's 340 uS, so the gain rises by 0.26 dB. At 10 nA, Rp0 is 1 MOhm and the same term vanishes. The budget expected a fall of 0.26 dB from the loop at 10 kHz. At 40 kHz it is a rise of the same size, set by the OTA's phase.
+4. **DC loop.** In the paper the DC loop sits in the TIA (R7, Q1 to Q5) and equation (13) has no term for it. Ours drives G from OUT, and at 40 kHz this term is the whole of tz_change. The loop OTA's current lags OUT by 17 degrees at 40 kHz (7.20 - j2.26 nS). That lag gives the loop's share of IN - A a negative real part (-0.0256 of IN). Through Rp0 = 1.7 kOhm at 300 uA it acts as a negative conductance of about -15 uS, 4% of the input's 346 uS. Its quadrature part adds about 43 uS at right angles. Net, the model's gain rises by 0.29 dB and the .ac's by 0.26 dB. At 10 nA, Rp0 is 1 MOhm and the same term vanishes. The budget expected a fall of 0.26 dB from the loop at 10 kHz. At 40 kHz it is a rise of the same size, set by the OTA's phase.
 5. **Input capacitance.** Equation (13) drops C_TIA of the paper's Fig. 5. Our model keeps c_in, c_out and Cf, which move the result by less than 0.05 dB at 40 kHz.
 
-The model's G is 54.3, against 53.4 seen across the TIA in the .ac. Both the model and this G leave out the tail's output resistance and the mirror's pole. The model's 1 - A/IN is 10% larger than the .ac's. These two differences account for the 0.05 dB between the model and the .ac.
+What the model leaves out shows in two places:
+
+- Its G is 54.3, against 53.4 seen across the TIA in the .ac. The tail's output resistance and the mirror's pole are not in the model.
+- Its 1 - A/IN is 10% larger than the .ac's.
