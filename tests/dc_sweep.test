@@ -73,13 +73,13 @@ test sweep-false-last {the sweep's 300 uA point on a false state} -body {
 
 test sweep-current {a garbled current} -body {
     sweep_error { dc_sweep::exponent 10x }
-} -result {dc_sweep: '10x' is not a current}
+} -result {req: '10x' is not a number}
 
 # a deck that prints nothing the comparison needs
 test sweep-run-missing {ngspice prints no figure} -body {
     sweep_error {
-        dc_sweep::run "empty deck" [file join $root build tests dc_sweep_empty] \
-            {"R1 a 0 1k" "V1 a 0 1" ".control" "op" ".endc"} {dc_shift_mv}
+        tfv::run [file join $root build tests dc_sweep_empty] "empty deck" \
+            {"R1 a 0 1k" "V1 a 0 1" ".control" "op" ".endc"} {dc_shift_mv} dc_sweep
     }
 } -match glob -result {dc_sweep: empty deck printed no dc_shift_mv*}
 

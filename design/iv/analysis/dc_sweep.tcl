@@ -12,17 +12,10 @@ namespace eval dc_sweep {
     variable tolerance_mv 0.1
 }
 source [file join $dc_sweep::here tf_values.tcl]
+source [file join $dc_sweep::here req.tcl]
 
 proc dc_sweep::exponent {point} {
-    expr {log10([tf_number $point])}
-}
-
-proc dc_sweep::tf_number {text} {
-    set scale {n 1e-9 u 1e-6}
-    if {![regexp {^([0-9.]+)([nu])$} $text - mantissa suffix]} {
-        error "dc_sweep: '$text' is not a current"
-    }
-    expr {$mantissa * [dict get $scale $suffix]}
+    expr {log10([req::number $point])}
 }
 
 # the op bench as signoff runs it, on tt models at 27 C and 3 V
@@ -86,22 +79,6 @@ proc dc_sweep::sweep_lines {} {
     return $lines
 }
 
-proc dc_sweep::run {title folder lines names} {
-    set result [ratio::simulate $folder $title $lines]
-    if {[dict get $result code] != 0 || [llength [dict get $result errors]]} {
-        error "dc_sweep: ngspice failed on $title (exit [dict get $result code]); see [dict get $result log]"
-    }
-    set values [dict create]
-    foreach name $names {
-        set value [ratio::figure $result $name]
-        if {$value eq ""} {
-            error "dc_sweep: $title printed no $name; see [dict get $result log]"
-        }
-        dict set values $name $value
-    }
-    return $values
-}
-
 # problems found comparing the bench's outputs with the sweep's
 proc dc_sweep::compare {bench sweep} {
     variable points
@@ -131,11 +108,11 @@ proc dc_sweep::compare {bench sweep} {
 proc dc_sweep::main {} {
     variable points
     set build [file join $tfv::root build analysis dc_sweep]
-    set bench [run "op bench" [file join $build op] [bench_lines] \
-                   [concat dc_shift_mv [lmap point $points { string cat out_$point }]]]
-    set sweep [run "dc sweep" [file join $build sweep] [sweep_lines] \
+    set bench [tfv::run [file join $build op] "op bench" [bench_lines] \
+                   [concat dc_shift_mv [lmap point $points { string cat out_$point }]] dc_sweep]
+    set sweep [tfv::run [file join $build sweep] "dc sweep" [sweep_lines] \
                    [concat false_points sweep_largest_mv sweep_shift_mv sweep_steps \
-                        [lmap point $points { string cat sweep_out_$point }] [lmap point $points { string cat sweep_off_$point }]]]
+                        [lmap point $points { string cat sweep_out_$point }] [lmap point $points { string cat sweep_off_$point }]] dc_sweep]
     lassign [compare $bench $sweep] shift problems
     puts "dc_shift at tt 27 C: the op bench against one .dc sweep (0.1 decade steps, false states left out)"
     puts [format "%-6s %12s %12s %10s" point "bench OUT V" "sweep OUT V" "diff mV"]

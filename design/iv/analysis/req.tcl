@@ -8,10 +8,8 @@ namespace eval req {
     variable taps {IN n2 n1 A}
 }
 
-# Plain decimal numbers only: Tcl would also take NaN, Inf and hexadecimal.
-proc req::decimal {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
+source [file join [file dirname [file normalize [info script]]] keyfile.tcl]
+interp alias {} req::decimal {} keyfile::decimal
 
 proc req::number {text} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
@@ -26,41 +24,7 @@ proc req::number {text} {
 
 proc req::read_model {path} {
     variable model_keys
-    if {![file readable $path]} {
-        error "req: model file $path is missing or unreadable; run design/iv/analysis/req_model.tcl"
-    }
-    set stream [open $path]
-    set lines [split [read $stream] \n]
-    close $stream
-
-    if {![string match "#*" [lindex $lines 0]]} {
-        error "req: $path: line 1 must be a comment naming the script that wrote it"
-    }
-    set model [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string match "#*" $line]} continue
-        if {![regexp {^(\w+) = (\S+)$} $line - key value]} {
-            error "req: $path:$number: cannot parse '$line'"
-        }
-        if {$key ni $model_keys} {
-            error "req: $path:$number: unknown key '$key'"
-        }
-        if {[dict exists $model $key]} {
-            error "req: $path:$number: '$key' is given twice"
-        }
-        if {![decimal $value]} {
-            error "req: $path:$number: $key = '$value' is not a number"
-        }
-        dict set model $key [expr {double($value)}]
-    }
-    foreach key $model_keys {
-        if {![dict exists $model $key]} {
-            error "req: $path: no '$key'"
-        }
-    }
+    set model [keyfile::read req "model file" $path $model_keys design/iv/analysis/req_model.tcl]
     foreach key {i_weak gm_id_weak i_lo i_hi r_unit r_length mn1_width mn1_length} {
         if {[dict get $model $key] <= 0} {
             error "req: $path: $key = [dict get $model $key] must be positive"

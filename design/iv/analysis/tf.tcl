@@ -15,9 +15,8 @@ namespace eval tf {
     variable change_tolerance_db 0.1
 }
 
-proc tf::decimal {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
+source [file join [file dirname [file normalize [info script]]] keyfile.tcl]
+interp alias {} tf::decimal {} keyfile::decimal
 
 proc tf::keys {} {
     variable points
@@ -33,41 +32,7 @@ proc tf::keys {} {
 proc tf::read_values {path} {
     variable points
     variable positive
-    if {![file readable $path]} {
-        error "tf: values file $path is missing or unreadable; run design/iv/analysis/tf_values.tcl"
-    }
-    set stream [open $path]
-    set lines [split [read $stream] \n]
-    close $stream
-    if {![string match "#*" [lindex $lines 0]]} {
-        error "tf: $path: line 1 must be a comment naming the script that wrote it"
-    }
-    set keys [keys]
-    set values [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string match "#*" $line]} continue
-        if {![regexp {^(\w+) = (\S+)$} $line - key value]} {
-            error "tf: $path:$number: cannot parse '$line'"
-        }
-        if {$key ni $keys} {
-            error "tf: $path:$number: unknown key '$key'"
-        }
-        if {[dict exists $values $key]} {
-            error "tf: $path:$number: '$key' is given twice"
-        }
-        if {![decimal $value]} {
-            error "tf: $path:$number: $key = '$value' is not a number"
-        }
-        dict set values $key [expr {double($value)}]
-    }
-    foreach key $keys {
-        if {![dict exists $values $key]} {
-            error "tf: $path: no '$key'"
-        }
-    }
+    set values [keyfile::read tf "values file" $path [keys] design/iv/analysis/tf_values.tcl]
     foreach key $positive {
         set names [expr {[dict exists $values $key] ? [list $key] : [lmap point $points { string cat ${key}_$point }]}]
         foreach name $names {

@@ -198,16 +198,17 @@ proc tfv::blocks {point voltages units} {
     return $lines
 }
 
-proc tfv::run {folder title lines names} {
+# the named figures of one deck; who prefixes the errors
+proc tfv::run {folder title lines names {who tf_values}} {
     set result [ratio::simulate $folder $title $lines]
     if {[dict get $result code] != 0 || [llength [dict get $result errors]]} {
-        error "tf_values: ngspice failed on $title (exit [dict get $result code]); see [dict get $result log]"
+        error "$who: ngspice failed on $title (exit [dict get $result code]); see [dict get $result log]"
     }
     set values [dict create]
     foreach name $names {
         set value [ratio::figure $result $name]
         if {$value eq ""} {
-            error "tf_values: $title printed no $name; see [dict get $result log]"
+            error "$who: $title printed no $name; see [dict get $result log]"
         }
         dict set values $name $value
     }
