@@ -15,6 +15,7 @@ TAP = (65, 44)
 NWELL = (64, 20)
 DNWELL = (64, 18)
 PSDM = (94, 20)
+NSDM = (93, 44)
 POLY = (66, 20)
 POLY_RESISTOR = (66, 13)
 LICON = (66, 44)
@@ -33,6 +34,9 @@ LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 CUT_GAP = 2.0
 
 NET_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+# tap kinds a guard mark may name, and the implant over each
+TAP_IMPLANTS = {"ptap": PSDM, "ntap": NSDM}
 
 # Two 5 nm grid steps: a common-centroid placement gives every group the same
 # centre, and snapping to the grid can move a centre by up to a step each way.
@@ -62,13 +66,29 @@ class Mark:
     @property
     def label(self):
         if self.kind == "guard":
-            rectangle, pin = self.arguments
-            words = [f"{value:.3f}" for value in rectangle] + ([pin] if pin else [])
-            return "guard ring " + " ".join(words)
+            tap, rectangle, pin = self.arguments
+            # A p-tap label names no tap, whether or not the mark did: fault
+            # entries and the built-cell tests match that form.
+            words = ([tap] if tap != "ptap" else []) + [f"{value:.3f}" for value in rectangle]
+            return "guard ring " + " ".join(words + ([pin] if pin else []))
         return " ".join([self.kind, *self.arguments])
 
 
+def is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
 def parse_guard(words):
+    """guard [ptap|ntap] x0 y0 x1 y1 [PIN]; a mark without a tap kind is a p-tap mark."""
+    tap = "ptap"
+    if words and not is_number(words[0]):
+        if words[0] not in TAP_IMPLANTS:
+            raise ValueError(f"guard tap kind '{words[0]}' is not {' or '.join(TAP_IMPLANTS)}")
+        tap, words = words[0], words[1:]
     if len(words) not in (4, 5):
         raise ValueError(f"guard needs x0 y0 x1 y1 and an optional pin, got {len(words)} value(s)")
     corners = words[:4]
@@ -83,7 +103,7 @@ def parse_guard(words):
     pin = words[4] if len(words) == 5 else None
     if pin is not None and not NET_NAME.fullmatch(pin):
         raise ValueError(f"guard pin '{pin}' is not a net name")
-    return [x0, y0, x1, y1], pin
+    return tap, [x0, y0, x1, y1], pin
 
 
 def parse_centroid(words):
@@ -215,28 +235,95 @@ def net_names(net):
     return sorted({name for name in (net.name or "").split(",") if name})
 
 
-def check_guard(layout, top, rectangle, pin=None):
+def check_guard(layout, top, tap, rectangle, pin=None):
     box = db.DBox(*rectangle).to_itype(layout.dbu)
     where = " ".join(f"{value:.3f}" for value in rectangle)
-    tap = (drawn(layout, top, TAP) & drawn(layout, top, PSDM)) - drawn(layout, top, NWELL)
-    tap -= drawn(layout, top, DNWELL)
-    if tap.is_empty():
-        return False, "no guard ring: the cell has no p-tap (tap under psdm) outside n-well and deep n-well"
-
-    rings = [polygon for polygon in tap.merged().each() if hole_encloses(polygon, box)]
-    if not rings:
-        return False, f"no guard ring: no closed ring of p-tap outside n-well encloses {where}"
+    if tap == "ntap":
+        rings, problem = ntap_rings(layout, top, box, where)
+        placed = "closed n-tap ring inside n-well"
+    else:
+        rings, problem = ptap_rings(layout, top, box, where)
+        placed = "closed p-tap ring outside n-well"
+    if problem:
+        return False, problem + other_ring_note(layout, top, box, where, tap)
 
     nets = RingNets(layout, top)
     problems = []
     for ring in rings:
-        problem = ring_problem(layout, top, db.Region(ring), box, pin, nets)
+        problem = well_problem(layout, top, ring) if tap == "ntap" else None
+        problem = problem or ring_problem(layout, top, db.Region(ring), box, pin, nets)
         if problem is None:
-            message = (f"closed p-tap ring outside n-well, strapped on li and metal1, "
+            message = (f"{placed}, strapped on li and metal1, "
                        f"licon and mcon cuts at most {CUT_GAP:.2f} um apart")
             return True, message + (f", on a net labelled {pin}" if pin else "")
         problems.append(problem)
     return False, problems[0]
+
+
+def ptap_rings(layout, top, box, where):
+    """Closed p-tap rings round box, or a problem saying why there are none."""
+    tap = (drawn(layout, top, TAP) & drawn(layout, top, PSDM)) - drawn(layout, top, NWELL)
+    tap -= drawn(layout, top, DNWELL)
+    if tap.is_empty():
+        return [], "no guard ring: the cell has no p-tap (tap under psdm) outside n-well and deep n-well"
+    pieces = tap.merged()
+    rings = [polygon for polygon in pieces.each() if hole_encloses(polygon, box)]
+    if not rings:
+        return [], f"no guard ring: no closed ring of p-tap outside n-well encloses {where}"
+    return rings, None
+
+
+def ntap_rings(layout, top, box, where):
+    """Closed n-tap rings round box, or a problem saying why there are none.
+
+    Tap under psdm as well as nsdm is left out, so that a p-tap ring with a
+    stray nsdm over it cannot pass as an n-tap ring. The n-well is checked per
+    ring afterwards, to name a ring that strays out of it.
+    """
+    tap = (drawn(layout, top, TAP) & drawn(layout, top, NSDM)) - drawn(layout, top, PSDM)
+    if tap.is_empty():
+        return [], "no guard ring: the cell has no n-tap (tap under nsdm, clear of psdm)"
+    pieces = tap.merged()
+    rings = [polygon for polygon in pieces.each() if hole_encloses(polygon, box)]
+    if not rings:
+        return [], f"no guard ring: no closed ring of n-tap encloses {where}"
+    return rings, None
+
+
+def other_ring_note(layout, top, box, where, tap):
+    """Names the implant of the innermost closed tap ring round box when it is not the mark's.
+
+    Says nothing when tap of the mark's kind spans box, as a broken ring does,
+    so that an outer ring of the other kind is not blamed for the break.
+    """
+    implants = {name: drawn(layout, top, spec) for name, spec in TAP_IMPLANTS.items()}
+    other = "ntap" if tap == "ptap" else "ptap"
+    taps = drawn(layout, top, TAP)
+    wanted = ((taps & implants[tap]) - implants[other]).merged()
+    if any(box.inside(polygon.bbox()) for polygon in wanted.each()):
+        return ""
+
+    pieces = taps.merged()
+    rings = [polygon for polygon in pieces.each() if hole_encloses(polygon, box)]
+    if not rings:
+        return ""
+    ring = db.Region(min(rings, key=lambda polygon: polygon.bbox().area()))
+    under = {name for name, implant in implants.items() if not (ring & implant).is_empty()}
+    if under == {tap}:
+        return ""
+    kinds = {frozenset({"ptap"}): "p-tap (tap under psdm)", frozenset({"ntap"}): "n-tap (tap under nsdm)",
+             frozenset(TAP_IMPLANTS): "tap under both nsdm and psdm", frozenset(): "tap under neither nsdm nor psdm"}
+    return f"; the innermost closed tap ring round {where} is {kinds[frozenset(under)]}"
+
+
+def well_problem(layout, top, ring):
+    """Names the part of an n-tap ring that lies outside n-well; deep n-well under it is allowed."""
+    outside = (db.Region(ring) - drawn(layout, top, NWELL)).merged()
+    if outside.is_empty():
+        return None
+    centre = next(outside.each()).bbox().center()
+    where = point_text(microns(layout, centre.x), microns(layout, centre.y))
+    return f"guard ring: the n-tap ring lies partly outside n-well, near {where}"
 
 
 def ring_problem(layout, top, band, box, pin, nets):

@@ -97,20 +97,8 @@ proc ragcell::array_plan {kit arguments} {
     dict with option {}
 
     need_name -name $name
-    set device [device $kit $type]
-    need_count -fingers $fingers 2
-    if {$fingers % 2} {
-        error "ragcell: -fingers $fingers must be even so that every unit ends on a source"
-    }
-    need_number -w $w
-    need_number -l $l [dict get $device lmin]
-    set finger_w [expr {double($w) / $fingers}]
-    if {$finger_w < [dict get $device wmin] - 1e-9} {
-        error "ragcell: -w $w over $fingers fingers gives $finger_w um, below the minimum [dict get $device wmin]"
-    }
-    if {![on_grid $kit $finger_w] || ![on_grid $kit $l]} {
-        error "ragcell: -w/-fingers ($finger_w) and -l ($l) must lie on the [dict get $kit grid] um grid"
-    }
+    # the isolated well is a p-well, so the array takes NMOS only
+    lassign [mos_unit $kit $type $w $l $fingers n] device finger_w
     if {[llength $ratio] < 1} {
         error "ragcell: -ratio is empty"
     }
@@ -143,153 +131,18 @@ proc ragcell::array_plan {kit arguments} {
     return $option
 }
 
-# Layout. Gates run vertically; each row is one diffusion strip with a dummy
-# finger at each end, drains and sources on metal1 columns dropping to metal2
-# buses below the row, and the gate bus on metal2 above it.
+# Layout: the rows of mos_rows in an isolated p-well on the source net.
 proc ragcell::array {kit args} {
     set plan [array_plan $kit $args]
     dict with plan {}
 
-    set sd [expr {[rule $kit cont_size] + 2 * [rule $kit cont_gate_space]}]
-    set pitch [expr {$l + $sd}]
-    set units_per_row [llength [lindex $placement 0]]
-    set gates_per_row [expr {$units_per_row * $fingers + 2}]
-    set row_length [expr {$gates_per_row * $pitch + $sd}]
-
-    set cont [rule $kit cont_size]
-    set cont_enc [rule $kit diff_cont_enc]
-    set li_enc [rule $kit li_cont_enc]
-    set poly_enc [rule $kit poly_cont_enc]
-    set m1_enc [rule $kit m1_mcon_enc]
-    set via [rule $kit via1_size]
-    set via_m1 [rule $kit m1_via1_enc]
-    set bus_w [snap_up $kit [expr {$via + 2 * [rule $kit m2_via1_enc]}]]
-    set bus_space [expr {max(0.2, [rule $kit m2_space])}]
-    set column_m1 [expr {$via + 2 * $via_m1}]
-    set stub_w $column_m1
-    set strap_w $column_m1
-    set strap_space 0.3
-
-    set bus_nets [list {*}$drains $source]
-    set row_nets [list $gate {*}$bus_nets]
-    set strap_count [expr {$rows > 1 ? [llength $row_nets] : 0}]
-    set strap_x0 [expr {-0.5 - $strap_count * ($strap_w + $strap_space)}]
-
-    # vertical stack of one row, relative to the bottom of its diffusion
-    set bus_top -0.4
-    set bus_bottom [expr {$bus_top - [llength $bus_nets] * ($bus_w + $bus_space) + $bus_space}]
-    set pad_y0 [expr {$finger_w + [rule $kit poly_cont_diff]}]
-    set pad_y1 [expr {$pad_y0 + $cont}]
-    set gate_bus_y0 [snap $kit [expr {$pad_y1 + $m1_enc + 0.4}]]
-    set gate_bus_y1 [expr {$gate_bus_y0 + $bus_w}]
-    set row_height [expr {$gate_bus_y1 - $bus_bottom + 0.5}]
-
     new_cell $name
-    set gate_role [dict get $device gate]
-    set diff_role [dict get $device diff]
-    set diffcont_role [dict get $device diffcont]
-
-    set bus_rects {}
-    for {set row 0} {$row < $rows} {incr row} {
-        set y [snap $kit [expr {$row * $row_height - $bus_bottom}]]
-        set units [lindex $placement $row]
-
-        paint_type $kit $diff_role [list 0 $y $row_length [expr {$y + $finger_w}]]
-
-        # nets of the diffusion columns, left to right
-        set column_nets [list $source $source]
-        foreach unit $units {
-            for {set finger 1} {$finger <= $fingers} {incr finger} {
-                lappend column_nets [expr {$finger % 2 ? [lindex $drains $unit] : $source}]
-            }
-        }
-        lappend column_nets $source
-
-        # buses of this row
-        set bus_x0 [expr {$strap_x0 - 0.2}]
-        set bus_x1 [expr {$row_length + 0.2}]
-        set index 0
-        foreach net $bus_nets {
-            set top [expr {$y + $bus_top - $index * ($bus_w + $bus_space)}]
-            set rect [list $bus_x0 [expr {$top - $bus_w}] $bus_x1 $top]
-            paint $kit m2 $rect
-            dict lappend bus_rects $net $rect
-            incr index
-        }
-        set gate_rect [list $bus_x0 [expr {$y + $gate_bus_y0}] $bus_x1 [expr {$y + $gate_bus_y1}]]
-        paint $kit m2 $gate_rect
-        dict lappend bus_rects $gate $gate_rect
-        set lowest [expr {$y + $bus_top - ([llength $bus_nets] - 1) * ($bus_w + $bus_space) - $bus_w}]
-
-        # drain and source columns
-        set cont_y0 [expr {$y + $cont_enc}]
-        set cont_y1 [expr {$y + $finger_w - $cont_enc}]
-        for {set column 0} {$column <= $gates_per_row} {incr column} {
-            set x0 [expr {$column * $pitch}]
-            set cx0 [expr {$x0 + [rule $kit cont_gate_space]}]
-            set cx1 [expr {$cx0 + $cont}]
-            set cut [list $cx0 $cont_y0 $cx1 $cont_y1]
-            paint_type $kit $diffcont_role $cut
-            paint $kit li [list $cx0 [expr {$cont_y0 - $li_enc}] $cx1 [expr {$cont_y1 + $li_enc}]]
-            paint $kit mcon $cut
-            set centre [expr {($cx0 + $cx1) / 2.0}]
-            set half [expr {$column_m1 / 2.0}]
-            paint $kit m1 [list [expr {$centre - $half}] $lowest [expr {$centre + $half}] [expr {$cont_y1 + $m1_enc}]]
-            set net [lindex $column_nets $column]
-            set bus [lindex [dict get $bus_rects $net] end]
-            set vy [expr {([lindex $bus 1] + [lindex $bus 3]) / 2.0}]
-            via1_at $kit $centre $vy
-        }
-
-        # gates: poly, contact pad, and either the gate bus or a tie to the source
-        for {set index 0} {$index < $gates_per_row} {incr index} {
-            set gx0 [expr {$sd + $index * $pitch}]
-            set gx1 [expr {$gx0 + $l}]
-            set dummy [expr {$index == 0 || $index == $gates_per_row - 1}]
-            paint_type $kit $gate_role [list $gx0 $y $gx1 [expr {$y + $finger_w}]]
-            paint $kit poly [list $gx0 [expr {$y - [rule $kit gate_ext]}] $gx1 $y]
-            paint $kit poly [list $gx0 [expr {$y + $finger_w}] $gx1 [expr {$y + $pad_y1 + $poly_enc}]]
-            set pad [list [expr {$gx0 + $poly_enc}] [expr {$y + $pad_y0}] [expr {$gx1 - $poly_enc}] [expr {$y + $pad_y1}]]
-            paint $kit polycont $pad
-            paint $kit li [list $gx0 [expr {$y + $pad_y0}] $gx1 [expr {$y + $pad_y1}]]
-            if {$dummy} {
-                # tie the dummy gate to its outer source column on local interconnect
-                set outer [expr {$index == 0 ? 0 : $gates_per_row}]
-                set cx0 [expr {$outer * $pitch + [rule $kit cont_gate_space]}]
-                set cx1 [expr {$cx0 + $cont}]
-                paint $kit li [list $cx0 $cont_y1 $cx1 [expr {$y + $pad_y1}]]
-                paint $kit li [list [expr {min($cx0, $gx0)}] [expr {$y + $pad_y0}] \
-                                   [expr {max($cx1, $gx1)}] [expr {$y + $pad_y1}]]
-            } else {
-                paint $kit mcon $pad
-                paint $kit m1 [grow $pad $m1_enc]
-                set centre [expr {($gx0 + $gx1) / 2.0}]
-                set vy [expr {$y + ($gate_bus_y0 + $gate_bus_y1) / 2.0}]
-                paint $kit m1 [list [expr {$centre - $stub_w / 2.0}] [expr {$y + $pad_y0}] \
-                                   [expr {$centre + $stub_w / 2.0}] [expr {$vy + $stub_w / 2.0}]]
-                via1_at $kit $centre $vy
-            }
-        }
-    }
-
-    # metal1 straps join the buses of all rows
-    if {$strap_count} {
-        set index 0
-        foreach net $row_nets {
-            set sx0 [expr {$strap_x0 + $index * ($strap_w + $strap_space)}]
-            set sx1 [expr {$sx0 + $strap_w}]
-            set rects [dict get $bus_rects $net]
-            set y0 [expr {min([lindex $rects 0 1], [lindex $rects end 1])}]
-            set y1 [expr {max([lindex $rects 0 3], [lindex $rects end 3])}]
-            paint $kit m1 [list $sx0 $y0 $sx1 $y1]
-            foreach rect $rects {
-                set vy [expr {([lindex $rect 1] + [lindex $rect 3]) / 2.0}]
-                set vx [expr {($sx0 + $sx1) / 2.0}]
-                via1_at $kit $vx $vy
-            }
-            incr index
-        }
-    }
+    set units [llength $ratio]
+    set bus_rects [mos_rows $kit [dict create device $device finger_w $finger_w l $l fingers $fingers \
+                                      placement $placement gates [lrepeat $units $gate] drains $drains \
+                                      source $source ties {}]]
+    set bus_w [mos_bus_width $kit]
+    set row_nets [list $gate {*}$drains $source]
 
     # core extent: everything drawn so far
     set core [cell_bbox_um $kit]
@@ -333,7 +186,7 @@ proc ragcell::array {kit args} {
     dict set pins $well $rect
 
     return [dict create name $name bbox $nwell_outer core $core ports [list $gate {*}$drains $source $well] \
-                pins $pins \
+                pins $pins rings [list [list ntap $nwell_inner $well]] \
                 placement $placement]
 }
 

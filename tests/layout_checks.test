@@ -162,6 +162,72 @@ namespace eval ::layout_checks {
         {pass guard_no_label guard ring 0.000 0.000 10.000 8.000: closed p-tap ring*}
     } \n]
 
+    # n-tap guard ring
+
+    test layout_checks-ntap-1 {a PMOS mirror in an n-tap ring on VDD and a p-tap ring on VSS passes} -body {
+        lines pmos_mirror
+    } -match glob -result [join {
+        {pass pmos_mirror guard ring ntap -1.000 -2.500 11.500 10.000 VDD: closed n-tap ring inside n-well,\
+            strapped on li and metal1*, on a net labelled VDD}
+        {pass pmos_mirror guard ring -1.770 -3.270 12.270 10.770 VSS: closed p-tap ring outside n-well,\
+            strapped on li and metal1*, on a net labelled VSS}
+        {pass pmos_mirror dummies VDD: 2 row(s), each with a dummy on VDD at both ends}
+    } \n]
+
+    test layout_checks-ntap-2 {a broken n-tap ring fails, the outer p-tap ring not blamed} -body {
+        lines pmos_ring_open
+    } -result {FAIL pmos_ring_open guard ring ntap -1.000 -2.500 11.500 10.000 VDD: no guard ring:\
+        no closed ring of n-tap encloses -1.000 -2.500 11.500 10.000}
+
+    test layout_checks-ntap-3 {an n-tap ring partly outside the n-well fails} -body {
+        lines pmos_ring_off_well
+    } -match glob -result {FAIL pmos_ring_off_well guard ring ntap * VDD: guard ring:\
+        the n-tap ring lies partly outside n-well, near (11.995, 3.750)}
+
+    test layout_checks-ntap-4 {licon cuts 2.01 um apart on an n-tap ring fail} -body {
+        lines pmos_gap_over
+    } -match glob -result {FAIL pmos_gap_over guard ring ntap * VDD: guard ring: licon cuts are 2.010 um apart*}
+
+    test layout_checks-ntap-5 {licon cuts 1.99 um apart on an n-tap ring pass} -body {
+        lines pmos_gap_under
+    } -match glob -result {pass pmos_gap_under guard ring ntap * VDD: closed n-tap ring inside n-well*}
+
+    test layout_checks-ntap-6 {an unlabelled n-tap ring fails, though the mirror's sources carry VDD} -body {
+        lines pmos_no_label
+    } -match glob -result {FAIL pmos_no_label guard ring ntap * VDD: guard ring:\
+        the ring carries no label VDD; a net not joined to it does}
+
+    test layout_checks-ntap-7 {an n-tap ring labelled with another net fails} -body {
+        lines pmos_other_label
+    } -match glob -result {FAIL pmos_other_label guard ring ntap * VDD: guard ring:\
+        the ring's net is labelled VSS, not VDD}
+
+    test layout_checks-ntap-8 {a p-tap ring drawn in place of the n-tap ring fails an ntap mark} -body {
+        lines pmos_ptap_ring
+    } -match glob -result {FAIL pmos_ptap_ring guard ring ntap * VDD: no guard ring: the cell has no n-tap *;\
+        the innermost closed tap ring round * is p-tap (tap under psdm)}
+
+    test layout_checks-ntap-9 {an ntap mark that only the outer p-tap ring encloses fails} -body {
+        lines pmos_outer_mark
+    } -match glob -result {FAIL pmos_outer_mark guard ring ntap -1.770 -3.270 12.270 10.770 VDD: no guard ring:\
+        no closed ring of n-tap encloses *; the innermost closed tap ring round * is p-tap (tap under psdm)}
+
+    test layout_checks-ntap-10 {a ptap mark over the n-tap ring fails} -body {
+        lines pmos_ptap_mark
+    } -match glob -result {FAIL pmos_ptap_mark guard ring -1.000 -2.500 11.500 10.000 VSS: no guard ring:\
+        the cell has no p-tap *; the innermost closed tap ring round * is n-tap (tap under nsdm)}
+
+    test layout_checks-ntap-11 {tap under both nsdm and psdm is no n-tap ring} -body {
+        lines pmos_both_implants
+    } -match glob -result {FAIL pmos_both_implants guard ring ntap * VDD: no guard ring:\
+        the cell has no n-tap (tap under nsdm, clear of psdm);\
+        the innermost closed tap ring round * is tap under both nsdm and psdm}
+
+    test layout_checks-ntap-12 {an n-tap ring over the edge of a deep n-well passes, as in the arrays} -body {
+        lines guard_ntap_dnwell
+    } -match glob -result {pass guard_ntap_dnwell guard ring ntap 0.000 0.000 10.000 8.000 NW:\
+        closed n-tap ring inside n-well*, on a net labelled NW}
+
     # files and marks
 
     test layout_checks-files-1 {a marks file without its GDS fails, and so does its check} -body {
@@ -197,6 +263,16 @@ namespace eval ::layout_checks {
     test layout_checks-files-7 {a marks file with no marks fails} -body {
         lines no_checks
     } -match glob -result {FAIL no_checks marks: * holds no checks}
+
+    test layout_checks-files-8 {every garbled guard tap kind fails} -body {
+        lines garbled_tap
+    } -match glob -result [join {
+        {FAIL garbled_tap marks: line 2: cannot parse 'guard ntapp 0 0 10 8 VDD': guard tap kind 'ntapp' is not*}
+        {FAIL garbled_tap marks: line 3: cannot parse 'guard NTAP 0 0 10 8': guard tap kind 'NTAP' is not*}
+        {FAIL garbled_tap marks: line 4: cannot parse 'guard ntap ptap 0 0 10 8': guard coordinates *}
+        {FAIL garbled_tap marks: line 5: cannot parse 'guard ntap 0 0 10 8 VDD A': guard needs *}
+        {FAIL garbled_tap marks: line 6: cannot parse 'guard ntap': guard needs *}
+    } \n]
 
     # centroid
 
@@ -353,9 +429,13 @@ namespace eval ::layout_checks {
 
     # the checks each kind of built cell must pass
     variable built_checks {
-        mn_array_* {"guard ring" centroid dummies}
-        ladder_*   {"guard ring" resistor_dummies}
-        dcpath     {"guard ring" centroid dummies resistor_dummies}
+        mn_array_*  {"guard ring ntap" {guard ring [-0-9]} centroid dummies}
+        mn_mirror_* {{guard ring [-0-9]} centroid dummies}
+        mp_mirror_* {"guard ring ntap" {guard ring [-0-9]} centroid dummies}
+        mn_pair_*   {{guard ring [-0-9]} centroid dummies}
+        mp_pair_*   {"guard ring ntap" {guard ring [-0-9]} centroid dummies}
+        ladder_*    {"guard ring" resistor_dummies}
+        dcpath      {"guard ring ntap" {guard ring [-0-9]} centroid dummies resistor_dummies}
     }
 
     test layout_checks-built-1 {every built cell passes the checks of its kind} -constraints {

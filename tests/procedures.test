@@ -406,4 +406,133 @@ test ladder-exits-3 {an inner tap with every column taken is refused before anyt
     } 3
 } -returnCodes error -result {ragcell: tap Q of ladder ladder has no free column to leave by}
 
+test array-22 {the isolated p-well takes no PMOS} -body {
+    plan_error -name cell -type pmos5 -w 10 -l 1 -ratio {1 6}
+} -match glob -result {*-type pmos5 is a p-channel device; this procedure takes n*}
+
+test array-23 {a resistor is no array device} -body {
+    plan_error -name cell -type xhigh -w 10 -l 1 -ratio {1 6}
+} -match glob -result {*-type xhigh is a resistor, not a MOS device*}
+
+# mirror parameters
+
+proc mirror_error {args} {
+    global kit
+    if {![catch {ragcell::mirror_plan $kit $args} message]} { return "no error" }
+    return $message
+}
+
+set mirror_good {-name m -w 5 -l 2 -ratio {1 10}}
+
+test mirror-1 {the recipe's 1:10 tail mirror centres its reference} -body {
+    dict get [ragcell::mirror_plan $kit $mirror_good] placement
+} -result {{1 1 1 1 1 0 1 1 1 1 1}}
+
+test mirror-2 {an NMOS mirror's pins: the reference drain is the gate} -body {
+    dict get [ragcell::mirror_plan $kit $mirror_good] ports
+} -result {D1 D2 S VSS}
+
+test mirror-3 {a PMOS mirror adds its well pin} -body {
+    dict get [ragcell::mirror_plan $kit [list {*}$mirror_good -type pmos5]] ports
+} -result {D1 D2 S NW VSS}
+
+test mirror-4 {without the diode the gate is a pin of its own} -body {
+    dict get [ragcell::mirror_plan $kit [list {*}$mirror_good -diode 0]] ports
+} -result {G D1 D2 S VSS}
+
+test mirror-5 {a PMOS mirror's devices sit on the well, an NMOS mirror's on the substrate} -body {
+    list [dict get [ragcell::mirror_plan $kit [list {*}$mirror_good -type pmos5]] body] \
+        [dict get [ragcell::mirror_plan $kit $mirror_good] body]
+} -result {NW VSS}
+
+foreach {index arguments pattern} {
+    6  {-name m -w 5 -l 2 -ratio {4}}              {*-ratio {4} must give a reference and at least one output*}
+    7  {-name m -w 5 -l 2 -ratio {1 2.5}}          {*-ratio {1 2.5} holds '2.5', which is not an integer*}
+    8  {-name m -w 5 -l 2 -ratio {1 0}}            {*-ratio {1 0} holds 0 units*}
+    9  {-name m -w 5 -l 2 -ratio {1 1}}            {*-ratio {1 1} in -rows 1*cannot be placed common-centroid*}
+    10 {-name m -w 5 -l 2 -ratio {1 10} -rows 2}   {*-ratio {1 10} in -rows 2*does not divide*}
+    11 {-name m -w 5 -l 0.45 -ratio {1 10}}        {*-l = 0.45 is below the minimum 0.5*}
+    12 {-name m -w 0.8 -l 2 -ratio {1 10}}         {*-w 0.8 over 2 fingers gives 0.4 um, below the minimum 0.42*}
+    13 {-name m -w 5 -l 2 -ratio {1 10} -fingers 3} {*-fingers 3 must be even*}
+    14 {-name m -w 5 -l 2 -ratio {1 10} -type xhigh} {*-type xhigh is a resistor, not a MOS device*}
+    15 {-name m -w 5 -l 2 -ratio {1 10} -type nfet}  {*unknown device type 'nfet'*}
+    16 {-name m -w 5 -l 2 -ratio {1 10} -diode yes2} {*-diode must be 0 or 1, got 'yes2'*}
+    17 {-name m -w 5 -l 2 -ratio {1 10} -guard 2}    {*-guard must be 0 or 1, got '2'*}
+    18 {-name m -w 5 -l 2 -ratio {1 10} -drains {X}} {*-drains {X} must name one net for each of the 2 devices*}
+    19 {-name m -w 5 -l 2 -ratio {1 10} -drains {S OUT}} {*the nets {S OUT S VSS}*must differ*}
+    20 {-name m -w 5 -l 2 -ratio {1 10} -source VSS}     {*the nets {D1 D2 VSS VSS}*must differ*}
+    21 {-name m -w 5 -l 2 -ratio {1 10} -drains {m_gate OUT}} {*net 'm_gate' clashes with the mirror's inner gate name*}
+    22 {-name m -w 5 -l 2 -ratio {1 10} -source 9S}     {*net '9S' is not a valid name*}
+    23 {-name 9m -w 5 -l 2 -ratio {1 10}}              {*-name '9m' is not a valid name*}
+    24 {-name m -l 2 -ratio {1 10}}                    {*option -w is required*}
+    25 {-name m -w 5 -l 2 -ratio {1 10} -colour red}   {*unknown option '-colour'*}
+    26 {-name m -w 5 -l 2 -ratio {1 10} -w}            {*options must come in pairs*}
+} {
+    test mirror-$index "bad mirror parameters: $arguments" -body {
+        mirror_error {*}$arguments
+    } -match glob -result $pattern
+}
+
+test mirror-27 {the diode's drain and the gate share one net in the netlist} -body {
+    set lines [dict get [ragcell::mirror_netlist $kit -name m -w 5 -l 2 -ratio {1 2}] lines]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 2] [lindex $lines end]
+} -result {8 {XM1_1 D1 D1 S VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58} {XM2_1 D2 D1 S VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58} {XDUMMY2 S S S VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58}}
+
+test mirror-28 {a PMOS mirror's fingers and dummies sit on the well} -body {
+    set lines [dict get [ragcell::mirror_netlist $kit -name m -type pmos5 -w 10 -l 2 -ratio {1 4} -diode 0] lines]
+    list [llength $lines] [lrange [lindex $lines 0] 0 5] [lrange [lindex $lines end] 0 5]
+} -result {12 {XM1_1 D1 G S NW sky130_fd_pr__pfet_g5v0d10v5} {XDUMMY2 S S S NW sky130_fd_pr__pfet_g5v0d10v5}}
+
+# pair parameters
+
+proc pair_error {args} {
+    global kit
+    if {![catch {ragcell::pair_plan $kit $args} message]} { return "no error" }
+    return $message
+}
+
+test pair-1 {ABBA with four units a side} -body {
+    dict get [ragcell::pair_plan $kit {-name p -w 20 -l 1 -units 4}] placement
+} -result {{0 1 1 0 0 1 1 0}}
+
+test pair-2 {the cross-coupled quad} -body {
+    dict get [ragcell::pair_plan $kit {-name p -w 10 -l 1 -units 2 -pattern cross}] placement
+} -result {{0 1} {1 0}}
+
+test pair-3 {both patterns give both sides one centroid} -body {
+    lmap pattern {abba cross} {
+        centroids [dict get [ragcell::pair_plan $kit [list -name p -w 10 -l 1 -units 4 -pattern $pattern]] placement]
+    }
+} -result {{{0 4 0.0 3.5} {1 4 0.0 3.5}} {{0 4 0.5 1.5} {1 4 0.5 1.5}}}
+
+test pair-4 {pins of an NMOS and a PMOS pair} -body {
+    list [dict get [ragcell::pair_plan $kit {-name p -w 10 -l 1 -units 2}] ports] \
+        [dict get [ragcell::pair_plan $kit {-name p -type pmos5 -w 10 -l 1 -units 2}] ports]
+} -result {{G1 G2 D1 D2 S VSS} {G1 G2 D1 D2 S NW VSS}}
+
+foreach {index arguments pattern} {
+    5  {-name p -w 10 -l 1 -units 3}                  {*-units 3 must be even*}
+    6  {-name p -w 10 -l 1 -units 1}                  {*-units = 1 is below 2*}
+    7  {-name p -w 10 -l 1 -units two}                {*-units must be an integer, got 'two'*}
+    8  {-name p -w 10 -l 1 -units 2 -pattern abab}    {*-pattern 'abab' must be abba or cross*}
+    9  {-name p -w 10 -l 1 -units 2 -gates {IN}}      {*-gates {IN} must name two nets*}
+    10 {-name p -w 10 -l 1 -units 2 -drains {X Y Z}}  {*-drains {X Y Z} must name two nets*}
+    11 {-name p -w 10 -l 1 -units 2 -gates {INP INP}} {*must differ*}
+    12 {-name p -w 10 -l 1 -units 2 -source D1}       {*must differ*}
+    13 {-name p -w 10 -l 0.4 -units 2}                {*-l = 0.4 is below the minimum 0.5*}
+    14 {-name p -w 10 -l 1 -units 2 -type xhigh}      {*-type xhigh is a resistor, not a MOS device*}
+    15 {-name p -w 10 -l 1 -units 2 -guard maybe}     {*-guard must be 0 or 1, got 'maybe'*}
+    16 {-name p -w 10 -l 1.0025 -units 2}             {*must lie on the 0.005 um grid*}
+    17 {-name p -w 10 -l 1}                           {*option -units is required*}
+} {
+    test pair-$index "bad pair parameters: $arguments" -body {
+        pair_error {*}$arguments
+    } -match glob -result $pattern
+}
+
+test pair-18 {each side's fingers carry its own gate and drain} -body {
+    set lines [dict get [ragcell::pair_netlist $kit -name p -w 10 -l 1 -units 2] lines]
+    list [llength $lines] [lrange [lindex $lines 0] 0 5] [lrange [lindex $lines 4] 0 5]
+} -result {10 {XM1_1 D1 G1 S VSS sky130_fd_pr__nfet_g5v0d10v5} {XM2_1 D2 G2 S VSS sky130_fd_pr__nfet_g5v0d10v5}}
+
 cleanupTests

@@ -119,5 +119,5 @@ proc iv::dcpath {kit name array_args ladder_args} {
         [list $array_name [list {*}[dict get $mn_netlist ports] VSS] [dict get $mn_netlist lines]] \
         [list $ladder_name [dict get $r_netlist ports] [dict get $r_netlist lines]] \
         [list $name {IN A NW VSS} [list "Xmn n1 n1 n2 A NW VSS $array_name" "Xr IN n2 n1 A VSS $ladder_name"]]]
-    return [dict create bbox [ragcell::cell_bbox_um $kit] netlist $netlist]
+    return [dict create bbox [ragcell::cell_bbox_um $kit] netlist $netlist rings [dict get $mn rings]]
 }

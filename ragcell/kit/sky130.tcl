@@ -18,6 +18,10 @@ ragcell::kit_define sky130 {
         m2        metal2
         via2      via2
         m3        metal3
+        via3      via3
+        m4        metal4
+        mim       mimcap
+        mimcont   mimcapcontact
         dnwell    dnwell
         nwell     nwell
         pwell     pwell
@@ -40,6 +44,16 @@ ragcell::kit_define sky130 {
             wmin      0.42
             lmin      0.50
         }
+        pmos5 {
+            class     mos
+            gate      mvpfet
+            diff      mvpdiff
+            diffcont  mvpdc
+            spice     sky130_fd_pr__pfet_g5v0d10v5
+            polarity  p
+            wmin      0.42
+            lmin      0.50
+        }
         xhigh {
             class     resistor
             body      xres
@@ -58,6 +72,7 @@ ragcell::kit_define sky130 {
         diff_cont_enc    0.06
         poly_cont_enc    0.08
         poly_cont_diff   0.22
+        poly_cont_pdiff  0.235
         gate_ext         0.13
         poly_space       0.21
         li_width         0.17
@@ -79,8 +94,26 @@ ragcell::kit_define sky130 {
         m3_via2_enc      0.025
         m3_width         0.30
         m3_space         0.30
+        via3_size        0.32
+        m3_via3_enc      0.03
+        m4_via3_enc      0.005
+        m4_width         0.30
+        m4_wide_space    0.40
+        mim_width        1.00
+        mim_size_max     30.0
+        mim_space        0.84
+        m3_mim_enc       0.14
+        mim_m3_space     1.34
+        mim_cont_enc     0.08
+        m4_mimcont_enc   0.005
+        mim_via2_space   0.10
+        mim_via3_space   0.08
+        mim_device       sky130_fd_pr__cap_mim_m3_1
         tap_width        0.29
         diff_tap_space   0.38
+        pdiff_ntap_space 0.27
+        pdiff_nwell_enc  0.33
+        well_ptap_space  0.76
         tap_nwell_space  0.13
         body_nwell_space 0.20
         diff_nwell_space 0.34

@@ -37,6 +37,13 @@ CORNER_CLEAR = 0.19
 GUARDED = (0.0, 0.0, 10.0, 8.0)
 RING_INNER = (-0.3, -0.3, 10.3, 8.3)
 
+# PMOS mirror: the rectangle its n-tap ring guards, that ring's inner edge,
+# the n-well round both, and the inner edge of the p-tap ring outside the well
+MIRROR_GUARDED = (-1.0, -2.5, 11.5, 10.0)
+MIRROR_RING_INNER = (-1.3, -2.8, 11.8, 10.3)
+MIRROR_WELL = (-1.77, -3.27, 12.27, 10.77)
+MIRROR_OUTER_INNER = (-2.53, -4.03, 13.03, 11.53)
+
 # device rows
 SD = 0.5
 GATE = 0.5
@@ -100,14 +107,14 @@ def cut_run(sketch, spec, start, stop, across, vertical):
             sketch.box(spec, low, across - CUT / 2, low + CUT, across + CUT / 2)
 
 
-def cut_runs(skip_side=None, bottom_gap=None, left_gap=None, break_right=None, corner=None):
+def cut_runs(inner, skip_side=None, bottom_gap=None, left_gap=None, break_right=None, corner=None):
     """Spans of cuts along each side of the ring, stopping short of the corners.
 
     bottom_gap leaves that much bare after x = 3; left_gap is a (low, high) span of
     the left side left bare; corner ends the bottom row at x = corner[0] and starts
     the right row at y = corner[1].
     """
-    x0, y0, x1, y1 = RING_INNER
+    x0, y0, x1, y1 = inner
     across = (x0 + CORNER_CLEAR, x1 - CORNER_CLEAR)
     runs = {"bottom": [across], "top": [across], "left": [(y0, y1)], "right": [(y0, y1)]}
     if bottom_gap is not None:
@@ -124,26 +131,26 @@ def cut_runs(skip_side=None, bottom_gap=None, left_gap=None, break_right=None, c
     return runs
 
 
-def tap_ring(sketch, implant=PSDM, well=None, break_right=None, licon=None, mcon=None,
+def tap_ring(sketch, inner=RING_INNER, implant=PSDM, well=None, break_right=None, licon=None, mcon=None,
              li=True, metal=True, metal_gaps=(), labels=(("VSS", MET1_LABEL),)):
-    """Tap ring outside GUARDED strapped as ragcell::guard draws it.
+    """Tap ring round inner (by default outside GUARDED) strapped as ragcell::guard draws it.
 
     licon and mcon take the arguments of cut_runs for their own rows; labels go
     at the middle of the left side, where ragcell::guard puts its pin.
     """
-    x0, y0, x1, y1 = RING_INNER
+    x0, y0, x1, y1 = inner
     gaps = [] if break_right is None else [(x1, break_right[0], x1 + TAP_WIDTH, break_right[1])]
-    sketch.ring(TAP, RING_INNER, TAP_WIDTH, gaps)
-    sketch.ring(implant, inset(RING_INNER, IMPLANT_ENCLOSURE), TAP_WIDTH + 2 * IMPLANT_ENCLOSURE)
+    sketch.ring(TAP, inner, TAP_WIDTH, gaps)
+    sketch.ring(implant, inset(inner, IMPLANT_ENCLOSURE), TAP_WIDTH + 2 * IMPLANT_ENCLOSURE)
     if well is not None:
-        sketch.ring(well, inset(RING_INNER, WELL_ENCLOSURE), TAP_WIDTH + 2 * WELL_ENCLOSURE)
+        sketch.ring(well, inset(inner, WELL_ENCLOSURE), TAP_WIDTH + 2 * WELL_ENCLOSURE)
 
     # cuts, li and metal1
-    cut_inner = inset(RING_INNER, -(TAP_WIDTH - CUT) / 2)
+    cut_inner = inset(inner, -(TAP_WIDTH - CUT) / 2)
     middle = TAP_WIDTH / 2
     centres = {"bottom": y0 - middle, "top": y1 + middle, "left": x0 - middle, "right": x1 + middle}
     for spec, runs in ((LICON, licon), (MCON, mcon)):
-        for side, spans in cut_runs(break_right=break_right, **(runs or {})).items():
+        for side, spans in cut_runs(inner, break_right=break_right, **(runs or {})).items():
             for start, stop in spans:
                 cut_run(sketch, spec, start, stop, centres[side], vertical=side in ("left", "right"))
     if li:
@@ -154,8 +161,9 @@ def tap_ring(sketch, implant=PSDM, well=None, break_right=None, licon=None, mcon
         sketch.label(spec, text, x0 - middle, (y0 + y1) / 2)
 
 
-def guard_line(pin=None):
-    return "guard " + " ".join([f"{value:.3f}" for value in GUARDED] + ([pin] if pin else []))
+def guard_line(pin=None, tap=None, rectangle=GUARDED):
+    words = ([tap] if tap else []) + [f"{value:.3f}" for value in rectangle] + ([pin] if pin else [])
+    return "guard " + " ".join(words)
 
 
 def guard_case(name, with_ring=True, pin=None, **ring):
@@ -169,7 +177,8 @@ def guard_case(name, with_ring=True, pin=None, **ring):
 
 # Device rows
 
-def mos_row(sketch, y, units, source="A", gate="G", left_dummy=True, right_dummy=True, shifts=None):
+def mos_row(sketch, y, units, source="A", gate="G", left_dummy=True, right_dummy=True, shifts=None,
+            implant=None):
     """One diffusion row of two-finger units (source, gate, drain, gate, source).
 
     units lists the drain net of each unit; shifts maps a drain net to an x offset
@@ -193,6 +202,9 @@ def mos_row(sketch, y, units, source="A", gate="G", left_dummy=True, right_dummy
     length = len(gates) * PITCH + SD
     top = y + ROW_WIDTH
     sketch.box(DIFF, 0.0, y, length, top)
+    if implant is not None:
+        sketch.box(implant, -IMPLANT_ENCLOSURE, y - IMPLANT_ENCLOSURE, length + IMPLANT_ENCLOSURE,
+                   top + IMPLANT_ENCLOSURE)
 
     bus_nets = [source] + sorted(set(units))
     bus_y = {}
@@ -232,6 +244,27 @@ def mos_row(sketch, y, units, source="A", gate="G", left_dummy=True, right_dummy
             sketch.box(MCON, centre - CUT / 2, pad - CUT / 2, centre + CUT / 2, pad + CUT / 2)
             sketch.box(MET1, centre - 0.15, pad - 0.15, centre + 0.15, gate_bus + 0.15)
             sketch.box(VIA, centre - 0.075, gate_bus - 0.075, centre + 0.075, gate_bus + 0.075)
+
+
+def mirror_case(name, marks, well_right=None, outer=True, implant=NSDM, labels=(("VDD", MET1_LABEL),), **ring):
+    """PMOS mirror: two rows of p-diffusion in n-well, each D1 D2 D2 D1 with a
+    dummy at both ends, inside an n-tap ring labelled VDD.
+
+    implant, labels and ring take the arguments of tap_ring for the n-tap ring;
+    well_right moves the n-well's right edge; outer adds a p-tap ring on VSS
+    round the n-well.
+    """
+    sketch = Sketch(name)
+    for y in (0.0, 6.0):
+        mos_row(sketch, y, ["D1", "D2", "D2", "D1"], source="VDD", implant=PSDM)
+    x0, y0, x1, y1 = MIRROR_WELL
+    sketch.box(NWELL, x0, y0, x1 if well_right is None else well_right, y1)
+    tap_ring(sketch, inner=MIRROR_RING_INNER, implant=implant, labels=labels, **ring)
+    if outer:
+        tap_ring(sketch, inner=MIRROR_OUTER_INNER)
+    for line in marks:
+        sketch.mark(line)
+    return sketch
 
 
 def row_case(name, units, marks, **row):
@@ -339,6 +372,28 @@ def write_cases(folder):
     unlabelled.mark(guard)
     unlabelled.write(folder)
 
+    # n-tap guard ring, over the edge of a deep n-well as in the arrays
+    over_deep_well = guard_case("guard_ntap_dnwell", implant=NSDM, well=NWELL, labels=(("NW", MET1_LABEL),))
+    over_deep_well.marks = [guard_line("NW", "ntap")]
+    over_deep_well.box(DNWELL, -0.45, -0.45, 10.45, 8.45)
+    over_deep_well.write(folder)
+
+    # PMOS mirror in an n-tap ring on VDD, a p-tap ring on VSS round its well
+    mirror = guard_line("VDD", "ntap", MIRROR_GUARDED)
+    mirror_case("pmos_mirror", [mirror, guard_line("VSS", "ptap", MIRROR_WELL), "dummies VDD"]).write(folder)
+    mirror_case("pmos_ring_open", [mirror], break_right=(3.5, 4.0)).write(folder)
+    mirror_case("pmos_ring_off_well", [mirror], well_right=11.9).write(folder)
+    mirror_case("pmos_gap_over", [mirror], licon={"bottom_gap": 2.01}).write(folder)
+    mirror_case("pmos_gap_under", [mirror], licon={"bottom_gap": 1.99}).write(folder)
+    mirror_case("pmos_no_label", [mirror], labels=()).write(folder)
+    mirror_case("pmos_other_label", [mirror], labels=(("VSS", MET1_LABEL),)).write(folder)
+    mirror_case("pmos_ptap_ring", [mirror], implant=PSDM).write(folder)
+    mirror_case("pmos_outer_mark", [guard_line("VDD", "ntap", MIRROR_WELL)]).write(folder)
+    mirror_case("pmos_ptap_mark", [guard_line("VSS", "ptap", MIRROR_GUARDED)], outer=False).write(folder)
+    both = mirror_case("pmos_both_implants", [mirror])
+    both.ring(PSDM, inset(MIRROR_RING_INNER, IMPLANT_ENCLOSURE), TAP_WIDTH + 2 * IMPLANT_ENCLOSURE)
+    both.write(folder)
+
     # files and marks
     guard_case("missing_gds").write(folder, gds=False)
     guard_case("missing_marks").write(folder, marks=False)
@@ -352,6 +407,10 @@ def write_cases(folder):
     garbled = guard_case("garbled_marks")
     garbled.marks = ["guard 0 0 ten 8", "centroid D1", "dummies", "guard 0 0 10 8 1x", "guard 0 0 10 8 VSS A"]
     garbled.write(folder)
+    garbled_tap = guard_case("garbled_tap")
+    garbled_tap.marks = ["guard ntapp 0 0 10 8 VDD", "guard NTAP 0 0 10 8", "guard ntap ptap 0 0 10 8",
+                         "guard ntap 0 0 10 8 VDD A", "guard ntap"]
+    garbled_tap.write(folder)
     unknown = guard_case("unknown_kind")
     unknown.mark("symmetry D1 D2")
     unknown.write(folder)
