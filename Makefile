@@ -48,6 +48,8 @@ analysis: cells
 	tclsh design/iv/analysis/tf.tcl
 	PDK_ROOT=$(PDK_ROOT) tclsh design/iv/analysis/noise_sum.tcl
 	PDK_ROOT=$(PDK_ROOT) tclsh design/iv/analysis/dc_sweep.tcl
+	signoff run signoff/prims_sky130.toml --only spec > build/prims_spec.txt
+	PDK_ROOT=$(PDK_ROOT) tclsh benches/mismatch_hand.tcl
 
 clean:
 	rm -rf build

@@ -76,7 +76,7 @@ proc mismatch::sampled {run bench figure} {
         foreach line [split [read_file $log] \n] {
             if {[regexp "^$figure = (\\S+)$" [string trim $line] - value]} { set found $value }
         }
-        if {![string is double -strict $found]} {
+        if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $found]} {
             fail "$log prints no number for $figure"
         }
         lappend values $found

@@ -99,17 +99,7 @@ proc ragcell::array_plan {kit arguments} {
     need_name -name $name
     # the isolated well is a p-well, so the array takes NMOS only
     lassign [mos_unit $kit $type $w $l $fingers n] device finger_w
-    if {[llength $ratio] < 1} {
-        error "ragcell: -ratio is empty"
-    }
-    foreach count $ratio {
-        if {![string is integer -strict $count]} {
-            error "ragcell: -ratio {$ratio} holds '$count', which is not an integer"
-        }
-        if {$count < 1} {
-            error "ragcell: -ratio {$ratio} holds $count units; every device needs at least one"
-        }
-    }
+    need_ratio $ratio
     need_count -rows $rows 1
     if {$drains eq ""} {
         for {set index 1} {$index <= [llength $ratio]} {incr index} { lappend drains D$index }

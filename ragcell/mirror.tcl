@@ -28,17 +28,7 @@ proc ragcell::mirror_plan {kit arguments} {
 
     need_name -name $name
     lassign [mos_unit $kit $type $w $l $fingers] device finger_w
-    if {[llength $ratio] < 2} {
-        error "ragcell: -ratio {$ratio} must give a reference and at least one output"
-    }
-    foreach count $ratio {
-        if {![string is integer -strict $count]} {
-            error "ragcell: -ratio {$ratio} holds '$count', which is not an integer"
-        }
-        if {$count < 1} {
-            error "ragcell: -ratio {$ratio} holds $count units; every device needs at least one"
-        }
-    }
+    need_ratio $ratio 2
     need_count -rows $rows 1
     need_flag -diode $diode
     need_flag -guard $guard
@@ -79,27 +69,9 @@ proc ragcell::mirror_plan {kit arguments} {
 proc ragcell::mirror {kit args} {
     set plan [mirror_plan $kit $args]
     dict with plan {}
-
-    new_cell $name
-    set units [llength $ratio]
     set ties [expr {$diode ? [list [list $gate_net [lindex $drains 0]]] : {}}]
-    set bus_rects [mos_rows $kit [dict create device $device finger_w $finger_w l $l fingers $fingers \
-                                      placement $placement gates [lrepeat $units $gate_net] drains $drains \
-                                      source $source ties $ties]]
-    set core [cell_bbox_um $kit]
-    set enclosure [mos_enclose $kit $device $core $guard $well $substrate]
-
-    # pins at the right end of the first row's buses
-    set bus_w [mos_bus_width $kit]
-    set pins [dict get $enclosure pins]
-    foreach net [list {*}[expr {$diode ? {} : [list $gate]}] {*}$drains $source] {
-        lassign [lindex [dict get $bus_rects $net] 0] bx0 by0 bx1 by1
-        set rect [list [expr {$bx1 - $bus_w}] $by0 $bx1 $by1]
-        pin $kit m2 $net $rect
-        dict set pins $net $rect
-    }
-    dict create name $name bbox [dict get $enclosure bbox] core $core ports $ports pins $pins \
-        rings [dict get $enclosure rings] placement $placement
+    set pin_nets [list {*}[expr {$diode ? {} : [list $gate]}] {*}$drains $source]
+    mos_block $kit $plan [lrepeat [llength $ratio] $gate_net] $ties $pin_nets
 }
 
 # Netlist lines of the same mirror, from the same parameters.

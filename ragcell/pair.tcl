@@ -74,25 +74,7 @@ proc ragcell::pair_plan {kit arguments} {
 proc ragcell::pair {kit args} {
     set plan [pair_plan $kit $args]
     dict with plan {}
-
-    new_cell $name
-    set bus_rects [mos_rows $kit [dict create device $device finger_w $finger_w l $l fingers $fingers \
-                                      placement $placement gates $gates drains $drains \
-                                      source $source ties {}]]
-    set core [cell_bbox_um $kit]
-    set enclosure [mos_enclose $kit $device $core $guard $well $substrate]
-
-    # pins at the right end of the first row's buses
-    set bus_w [mos_bus_width $kit]
-    set pins [dict get $enclosure pins]
-    foreach net [list {*}$gates {*}$drains $source] {
-        lassign [lindex [dict get $bus_rects $net] 0] bx0 by0 bx1 by1
-        set rect [list [expr {$bx1 - $bus_w}] $by0 $bx1 $by1]
-        pin $kit m2 $net $rect
-        dict set pins $net $rect
-    }
-    dict create name $name bbox [dict get $enclosure bbox] core $core ports $ports pins $pins \
-        rings [dict get $enclosure rings] placement $placement
+    mos_block $kit $plan $gates {} [list {*}$gates {*}$drains $source]
 }
 
 # Netlist lines of the same pair, from the same parameters.

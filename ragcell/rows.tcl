@@ -221,6 +221,24 @@ proc ragcell::mos_unit {kit type w l fingers {polarities {n p}}} {
     list $device $finger_w
 }
 
+# A ratio list of unit counts, at least the given number of devices
+proc ragcell::need_ratio {ratio {least 1}} {
+    if {[llength $ratio] < 1} {
+        error "ragcell: -ratio is empty"
+    }
+    if {[llength $ratio] < $least} {
+        error "ragcell: -ratio {$ratio} must give a reference and at least one output"
+    }
+    foreach count $ratio {
+        if {![string is integer -strict $count]} {
+            error "ragcell: -ratio {$ratio} holds '$count', which is not an integer"
+        }
+        if {$count < 1} {
+            error "ragcell: -ratio {$ratio} holds $count units; every device needs at least one"
+        }
+    }
+}
+
 proc ragcell::need_flag {option value} {
     if {![string is boolean -strict $value]} {
         error "ragcell: $option must be 0 or 1, got '$value'"
@@ -293,4 +311,27 @@ proc ragcell::mos_lines {kit device finger_w l fingers placement gates drains so
                            $source $source $source $body $model $finger_w $l $junction]
     }
     return $lines
+}
+
+# Draws the rows of a mirror or pair plan in a new cell, its rings and its
+# pins: metal2 at the right end of the first row's buses of pin_nets.
+proc ragcell::mos_block {kit plan gates ties pin_nets} {
+    dict with plan {}
+    new_cell $name
+    set bus_rects [mos_rows $kit [dict create device $device finger_w $finger_w l $l fingers $fingers \
+                                      placement $placement gates $gates drains $drains \
+                                      source $source ties $ties]]
+    set core [cell_bbox_um $kit]
+    set enclosure [mos_enclose $kit $device $core $guard $well $substrate]
+
+    set bus_w [mos_bus_width $kit]
+    set pins [dict get $enclosure pins]
+    foreach net $pin_nets {
+        lassign [lindex [dict get $bus_rects $net] 0] bx0 by0 bx1 by1
+        set rect [list [expr {$bx1 - $bus_w}] $by0 $bx1 $by1]
+        pin $kit m2 $net $rect
+        dict set pins $net $rect
+    }
+    dict create name $name bbox [dict get $enclosure bbox] core $core ports $ports pins $pins \
+        rings [dict get $enclosure rings] placement $placement
 }

@@ -8,6 +8,8 @@ ragcell is a Tcl library, run inside Magic 8.3, that draws the analog layout pri
 |---|---|
 | `ragcell::array` | a ratioed array of unit devices, placed point-symmetrically so that every device shares one centroid, with a dummy finger at each end of every row, in an isolated p-well on its own source pin |
 | `ragcell::ladder` | a tapped res_xhigh_po ladder of equal unit segments, sections in series and parallel, a shorted dummy strip at each end of each row, in one or two rows |
+| `ragcell::mirror` | an NMOS or PMOS (g5v0d10v5) current mirror from a ratio list, the first device diode connected, interdigitated common-centroid, a dummy at each end of every row, with its body ring (p-tap in the substrate, or an n-well with an n-tap ring) and an optional p-tap guard ring |
+| `ragcell::pair` | a common-centroid differential pair, A B B A in a row or cross-coupled in two rows, with end dummies and the same rings as the mirror |
 | `ragcell::guard` | a p-tap (or n-tap) ring around a region, on a pin of its own |
 
 The SKY130 recipe (`cells/sky130.tcl`) makes these cells from the same parameters for the layout and the netlist:
@@ -22,6 +24,13 @@ The SKY130 recipe (`cells/sky130.tcl`) makes these cells from the same parameter
 | `ladder_tap8` | eight steps of two units | 1.41 x 10 um, 14.8 kOhm | one row |
 | `ladder_1_2_4` | sections of 1/2, 2 and 4 units | 1.41 x 10 um | one row |
 | `dcpath` | the DC path: `mn_array_1_6`'s array and `ladder_path`'s ladder, routed and guarded | | array left, ladder right |
+| `mn_mirror_bias` | NMOS mirror 2:2, VBN's diode and its copy in the bias | 2.5/2 um | B A A B |
+| `mn_mirror_tail` | NMOS mirror 1:10, a diode and the TIA's tail | 5/2 um | B B B B B A B B B B B |
+| `mp_mirror_bias` | PMOS mirror 1:4, VBP's diode and the buffer's tail | 10/2 um | B B A B B |
+| `mp_mirror_load` | PMOS mirror 2:2, the TIA's load | 10/1 um | B A A B |
+| `mn_pair_tia` | NMOS pair, the TIA's input pair | 20/1 um, 4 a side | A B B A A B B A |
+| `mn_pair_buffer` | NMOS pair, the buffer's | 10/0.5 um, 2 a side | A B / B A |
+| `mp_pair_buffer` | PMOS pair, the buffer's | 20/0.5 um, 2 a side | A B B A |
 
 The plan's 10/1 unit missed the 5% ratio limit in the Monte Carlo; the note on the current ratio of the arrays gives the figures and why the unit is 20/2. The DC path cell's note gives its values, the drop at 300 uA on the schematic and the extracted netlist, and the resistors' missing temperature coefficient in simulation.
 
@@ -36,6 +45,8 @@ Every array cell has these pins:
 | VSS | substrate guard ring, the only substrate tie |
 
 The bodies sit on A because the converter bootstraps A: with the bodies on VSS the path's current would fall as A rises, and the DC path would become a negative resistance (finding R4 of the design review, measured at -6.56 kOhm in the R4 study).
+
+A mirror cell has the pins D1 (the reference drain, which is also the gate), D2 and on, S (sources and dummies), NW on a PMOS cell's n-tap ring and VSS on the p-tap ring. A pair cell has G1, G2, D1, D2, S, NW on a PMOS cell and VSS. The note on mirrors and pairs gives their benches, limits and figures.
 
 A ladder cell has its taps as pins on metal2 at its edge, and VSS on its guard ring. `dcpath` has the pins IN, A, NW and VSS, and the probe nets n1 and n2 labelled in its top cell.
 
@@ -52,7 +63,7 @@ make check    # unit tests, the build, and signoff run on every configuration
 
 `make check` is what `.ci/run` calls. Both need the tools listed below; `.ci/run` installs the Debian packages it uses.
 
-`make analysis` prints Req(I) of the DC path by equations (3) to (5) of the combined-compensation paper beside the path bench (tt, 27 C). The studies under `design/studies/` run once outside CI: `tclsh design/studies/r4_body.tcl` (path impedance with the bodies on A and on VSS), `tclsh design/studies/res_tc.tcl` (path drop with res_xhigh_po's temperature coefficient applied by hand) and `tclsh design/studies/rf_value.tcl` (Rf at the nine corners, as modelled and with the coefficient). `make analysis` also prints the DC-loop OTA's Gm and gain by hand beside its bench, equation (13) with our element values beside the .ac at 40 kHz (`tf.tcl`, values from `tf_values.tcl`), the input noise's three main terms by hand beside the .noise breakdown (`noise_sum.tcl`) and dc_shift from one .dc sweep beside the op bench (`dc_sweep.tcl`); it takes about 5 minutes. The schematic's characterisation over corners, samples and crossings runs outside CI, as "SKY130 converter: schematic results over corners and mismatch" and "SKY130 converter: crossings" say, with `design/studies/figure_tables.tcl` writing their figure tables and `design/studies/noise_completed.tcl` adding the resistor body noise that .noise leaves out.
+`make analysis` prints Req(I) of the DC path by equations (3) to (5) of the combined-compensation paper beside the path bench (tt, 27 C). The studies under `design/studies/` run once outside CI: `tclsh design/studies/r4_body.tcl` (path impedance with the bodies on A and on VSS), `tclsh design/studies/res_tc.tcl` (path drop with res_xhigh_po's temperature coefficient applied by hand) and `tclsh design/studies/rf_value.tcl` (Rf at the nine corners, as modelled and with the coefficient). `make analysis` also prints the DC-loop OTA's Gm and gain by hand beside its bench, equation (13) with our element values beside the .ac at 40 kHz (`tf.tcl`, values from `tf_values.tcl`), the input noise's three main terms by hand beside the .noise breakdown (`noise_sum.tcl`) and dc_shift from one .dc sweep beside the op bench (`dc_sweep.tcl`), and the mirrors' and pairs' mismatch sigma from the kit's threshold mismatch beside their 40 samples (`benches/mismatch_hand.tcl`); it takes about 5 minutes. The schematic's characterisation over corners, samples and crossings runs outside CI, as "SKY130 converter: schematic results over corners and mismatch" and "SKY130 converter: crossings" say, with `design/studies/figure_tables.tcl` writing their figure tables and `design/studies/noise_completed.tcl` adding the resistor body noise that .noise leaves out.
 
 ## Tools
 
@@ -60,7 +71,7 @@ make check    # unit tests, the build, and signoff run on every configuration
 |---|---|
 | Magic 8.3 | draws the cells (`cells/build.tcl`), with the kit's magicrc from `$PDK_ROOT` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows over corners and Monte Carlo. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on `signoff/pending` |
-| KLayout Python (`$PYTHON_EXE`) | the project's own layout checks (`checks/layout_checks.py`): guard ring, common centroid, end dummies of transistor rows and resistor rows |
+| KLayout Python (`$PYTHON_EXE`) | the project's own layout checks (`checks/layout_checks.py`): p-tap and n-tap guard rings, common centroid, end dummies of transistor rows and resistor rows |
 | ngspice 45 | benches, through signoff, the hand-calculation comparisons and the studies |
 | tclsh with tcltest | unit tests (`tests/run.tcl`, last line `N passed, N failed`) |
 
