@@ -50,6 +50,7 @@ analysis: cells
 	PDK_ROOT=$(PDK_ROOT) tclsh design/iv/analysis/dc_sweep.tcl
 	signoff run signoff/prims_sky130.toml --only spec > build/prims_spec.txt
 	PDK_ROOT=$(PDK_ROOT) tclsh benches/mismatch_hand.tcl
+	PDK_ROOT=$(PDK_ROOT) tclsh benches/caps_hand.tcl build/signoff/prims_sky130
 
 clean:
 	rm -rf build

@@ -105,3 +105,22 @@ foreach {cell parameters} $pairs {
     mark $cell dummies S
     write_cell $cell [list [list $cell [dict get $netlist ports] [dict get $netlist lines]]]
 }
+
+# MIM arrays: the converter's bootstrap capacitor (IN on the bottom plate, G
+# on the top), VREF's filter capacitor (VSS on the bottom plate), Cf, and a
+# 1:2:4 array on a common top plate. Each sits in a ring of dummy units on VSS.
+
+# name         caps parameters
+set mim_arrays {
+    caps_boot  {-w 29 -l 29 -counts {12} -nets {IN} -common G -rows 3}
+    caps_vref  {-w 29 -l 29 -counts {12} -nets {VREF} -common VSS -bottom common -rows 3}
+    caps_f     {-w 9 -l 9 -counts {1} -nets {IN} -common OUT}
+    caps_1_2_4 {-w 10 -l 10 -counts {1 2 4} -common T}
+}
+
+foreach {cell parameters} $mim_arrays {
+    set layout [ragcell::caps $kit -name $cell {*}$parameters]
+    set netlist [ragcell::caps_netlist $kit -name $cell {*}$parameters]
+    mark_rings $cell $layout
+    write_cell $cell [list [list $cell [dict get $netlist ports] [dict get $netlist lines]]]
+}

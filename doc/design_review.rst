@@ -114,6 +114,18 @@ Findings from the built cells
      - The kit writes the body as r = {expression of the voltage across it}, which ngspice turns into a noiseless behavioural source, the cause of R11 as well. Only the heads (1.5 kOhm of Rf's 160 kOhm) make noise, so Rf's share of the input noise reads 0.044 nA against 0.452 nA by hand and the path's 0.018 against 0.182 nA (tt_27, 10 nA). The noise row reads 0.617 nA where the circuit makes about 0.785 nA, and 0.725 nA at its worst corner where it makes about 0.925 nA (ff_85)
      - The body noise is added by hand: ``design/studies/noise_completed.tcl`` puts 4kT/R of Rf and the path back at each corner, with R scaled by the corner's sheet resistance and the card's temperature coefficient. The noise row holds with it (0.925 nA, 1.08 nA of margin). The row itself cannot see it
      - ``tclsh design/iv/analysis/noise_sum.tcl`` (hand terms beside the .noise breakdown, failing when the TIA's thermal term is off by more than 1.5 either way), ``tests/noise_sum.test``; SKY130 converter: schematic results, second simulations. Every other res_xhigh_po in the converter (bias, reference, loop degeneration) is equally noiseless in .noise and is not added. They reach IN only as common mode, through the 540 Hz reference filter or through the slow loop; a rough hand estimate for the loop's 2.52 MOhm (Gm^2 4kT R over 2 MHz) gives about 0.002 nA at G
+   * - R15
+     - Magic extracts metal4 over metal3 straight through a MIM
+     - minor
+     - The kit's Magic extraction puts its metal4-to-metal3 overlap capacitance (84 aF/um2 in the nominal style) between a MIM's top-plate metal4 and its bottom-plate metal3, although the MIM lies between them and the top plate's own metal4 faces it. On ``caps_boot`` that adds 0.92 pF from G to IN, so the extracted capacitor reads 21.32 pF against the MIM's 20.39 pF (4.5%). On ``caps_f`` it is most of the 7.3 fF that the extraction adds from OUT to IN beside the 9 x 9 um MIM
+     - None in the layout; the extracted figure is an overestimate. A converter row read on the extracted netlist sees C 4.5% high, which slows the DC loop and flatters tz_change, and OUT-to-IN coupling that silicon does not have. The hand estimate of C without the term stands beside the extracted rows
+     - Figures ``caps_boot.c_pf`` and ``caps_f.extra_ff`` (row ``caps_f_extra``, 10 fF) in ``prims_sky130``; MIM capacitor arrays note, Results
+   * - R16
+     - Two bias mirrors drawn at the schematic's sizes hold their 10% bound by under 1%
+     - minor
+     - With 10 um2 devices the threshold mismatch (8.2 and 12 mV um) gives a ratio sigma of 2.2 to 2.7% at gm/Id near 6 /V. Over 40 samples ``mn_mirror_bias`` reaches 9.08% (with 1.75% systematic from its 0.6 V drain step) and ``mp_mirror_load`` 9.47% (4.8% systematic, the TIA's own input offset), against 10%
+     - None yet; every row holds. Larger units in the converter layout would restore margin, at the cost of gate capacitance on VBN and on the TIA's first pole
+     - Rows ``mirror_mn_bias_mismatch`` and ``mirror_mp_load_mismatch`` in ``prims_sky130``; ``benches/mismatch_hand.tcl`` predicts both sigmas within 11%
 
 Cases from the second review
 ----------------------------
@@ -148,4 +160,4 @@ These came from a second reading of the plan and the specification. Each held fo
      - Matching rows pass for a layout that is not common-centroid
      - A recipe that draws A A B B in place of A B B A is DRC and LVS clean, the corner benches see identical models on both sides, and the kits' mismatch is random per device and ignores position. A linear gradient then becomes a ratio error that nothing measures. In ``design/studies/centroid_gradient.sp`` (tt, 27 C, 43 uA in MN1) a threshold gradient of 0.1 mV/um moves the 1:6 ratio by -0.62% with the units side by side (A B B B B B B) and by under 0.001% in the drawn order (B B B A B B B); at 0.5 mV/um the figures are -3.1% and 0.01%
      - The GDS is checked for a shared centroid of every matched group and for a dummy at both ends of every row. Ratio and offset rows carry Monte Carlo samples
-     - Built for the ratioed arrays and the ladders: ``checks/layout_checks.py`` reads each GDS with its recipe marks and fails on a centroid offset, a missing end dummy, or a resistor row without a shorted strip at each end. The faults ``sequential_placement``, ``no_end_dummies`` and ``no_ladder_dummies`` must fail it. The ratio and ladder share rows run 40 Monte Carlo samples. Mirrors, pairs and capacitor arrays are not built yet and will take the same marks
+     - Built for the ratioed arrays and the ladders: ``checks/layout_checks.py`` reads each GDS with its recipe marks and fails on a centroid offset, a missing end dummy, or a resistor row without a shorted strip at each end. The faults ``sequential_placement``, ``no_end_dummies`` and ``no_ladder_dummies`` must fail it. The ratio and ladder share rows run 40 Monte Carlo samples. The mirrors and pairs take the same centroid and dummy marks, and the fault ``no_end_dummies`` now removes their end dummies too; their ratio and offset rows run 40 samples (Current mirrors and differential pairs). The capacitor arrays' ratio row runs 40 samples; their placement marks are described in the MIM capacitor arrays note

@@ -6,4 +6,5 @@ package ifneeded ragcell 0.1 [list apply {{dir} {
     source [file join $dir pair.tcl]
     source [file join $dir guard.tcl]
     source [file join $dir ladder.tcl]
+    source [file join $dir caps.tcl]
 }} $dir]

@@ -54,6 +54,10 @@ ragcell::kit_define sky130 {
             wmin      0.42
             lmin      0.50
         }
+        mim {
+            class     capacitor
+            spice     sky130_fd_pr__cap_mim_m3_1
+        }
         xhigh {
             class     resistor
             body      xres
@@ -108,7 +112,6 @@ ragcell::kit_define sky130 {
         m4_mimcont_enc   0.005
         mim_via2_space   0.10
         mim_via3_space   0.08
-        mim_device       sky130_fd_pr__cap_mim_m3_1
         tap_width        0.29
         diff_tap_space   0.38
         pdiff_ntap_space 0.27

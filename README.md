@@ -10,6 +10,7 @@ ragcell is a Tcl library, run inside Magic 8.3, that draws the analog layout pri
 | `ragcell::ladder` | a tapped res_xhigh_po ladder of equal unit segments, sections in series and parallel, a shorted dummy strip at each end of each row, in one or two rows |
 | `ragcell::mirror` | an NMOS or PMOS (g5v0d10v5) current mirror from a ratio list, the first device diode connected, interdigitated common-centroid, a dummy at each end of every row, with its body ring (p-tap in the substrate, or an n-well with an n-tap ring) and an optional p-tap guard ring |
 | `ragcell::pair` | a common-centroid differential pair, A B B A in a row or cross-coupled in two rows, with end dummies and the same rings as the mirror |
+| `ragcell::caps` | a cap_mim_m3_1 unit array with counts per terminal, common-centroid, in a ring of dummy units on VSS, with the terminals or the common net on the bottom plate |
 | `ragcell::guard` | a p-tap (or n-tap) ring around a region, on a pin of its own |
 
 The SKY130 recipe (`cells/sky130.tcl`) makes these cells from the same parameters for the layout and the netlist:
@@ -31,6 +32,10 @@ The SKY130 recipe (`cells/sky130.tcl`) makes these cells from the same parameter
 | `mn_pair_tia` | NMOS pair, the TIA's input pair | 20/1 um, 4 a side | A B B A A B B A |
 | `mn_pair_buffer` | NMOS pair, the buffer's | 10/0.5 um, 2 a side | A B / B A |
 | `mp_pair_buffer` | PMOS pair, the buffer's | 20/0.5 um, 2 a side | A B B A |
+| `caps_boot` | the bootstrap capacitor C, 20.4 pF, IN on the bottom plate and G on the top | 12 MIM of 29 x 29 um | 3 x 4 in a ring of 18 dummies |
+| `caps_vref` | VREF's filter capacitor, VSS on the bottom plate | 12 MIM of 29 x 29 um | 3 x 4 in a ring of dummies |
+| `caps_f` | Cf, IN on the bottom plate and OUT on the top | 1 MIM of 9 x 9 um | in a ring of 8 dummies |
+| `caps_1_2_4` | a 1:2:4 array on a common top plate T | MIM of 10 x 10 um | C3 C3 C2 C1 C2 C3 C3 in a ring of dummies |
 
 The plan's 10/1 unit missed the 5% ratio limit in the Monte Carlo; the note on the current ratio of the arrays gives the figures and why the unit is 20/2. The DC path cell's note gives its values, the drop at 300 uA on the schematic and the extracted netlist, and the resistors' missing temperature coefficient in simulation.
 
@@ -48,6 +53,8 @@ The bodies sit on A because the converter bootstraps A: with the bodies on VSS t
 
 A mirror cell has the pins D1 (the reference drain, which is also the gate), D2 and on, S (sources and dummies), NW on a PMOS cell's n-tap ring and VSS on the p-tap ring. A pair cell has G1, G2, D1, D2, S, NW on a PMOS cell and VSS. The note on mirrors and pairs gives their benches, limits and figures.
 
+A capacitor cell has its bottom-plate nets on metal2 at its lower edge, its top-plate net on metal4 at its upper edge and VSS on its p-tap ring. The note on the MIM capacitor arrays gives their benches, limits and figures.
+
 A ladder cell has its taps as pins on metal2 at its edge, and VSS on its guard ring. `dcpath` has the pins IN, A, NW and VSS, and the probe nets n1 and n2 labelled in its top cell.
 
 ## The converter schematic
@@ -63,7 +70,7 @@ make check    # unit tests, the build, and signoff run on every configuration
 
 `make check` is what `.ci/run` calls. Both need the tools listed below; `.ci/run` installs the Debian packages it uses.
 
-`make analysis` prints Req(I) of the DC path by equations (3) to (5) of the combined-compensation paper beside the path bench (tt, 27 C). The studies under `design/studies/` run once outside CI: `tclsh design/studies/r4_body.tcl` (path impedance with the bodies on A and on VSS), `tclsh design/studies/res_tc.tcl` (path drop with res_xhigh_po's temperature coefficient applied by hand) and `tclsh design/studies/rf_value.tcl` (Rf at the nine corners, as modelled and with the coefficient). `make analysis` also prints the DC-loop OTA's Gm and gain by hand beside its bench, equation (13) with our element values beside the .ac at 40 kHz (`tf.tcl`, values from `tf_values.tcl`), the input noise's three main terms by hand beside the .noise breakdown (`noise_sum.tcl`) and dc_shift from one .dc sweep beside the op bench (`dc_sweep.tcl`), and the mirrors' and pairs' mismatch sigma from the kit's threshold mismatch beside their 40 samples (`benches/mismatch_hand.tcl`); it takes about 5 minutes. The schematic's characterisation over corners, samples and crossings runs outside CI, as "SKY130 converter: schematic results over corners and mismatch" and "SKY130 converter: crossings" say, with `design/studies/figure_tables.tcl` writing their figure tables and `design/studies/noise_completed.tcl` adding the resistor body noise that .noise leaves out.
+`make analysis` prints Req(I) of the DC path by equations (3) to (5) of the combined-compensation paper beside the path bench (tt, 27 C). The studies under `design/studies/` run once outside CI: `tclsh design/studies/r4_body.tcl` (path impedance with the bodies on A and on VSS), `tclsh design/studies/res_tc.tcl` (path drop with res_xhigh_po's temperature coefficient applied by hand) and `tclsh design/studies/rf_value.tcl` (Rf at the nine corners, as modelled and with the coefficient). `make analysis` also prints the DC-loop OTA's Gm and gain by hand beside its bench, equation (13) with our element values beside the .ac at 40 kHz (`tf.tcl`, values from `tf_values.tcl`), the input noise's three main terms by hand beside the .noise breakdown (`noise_sum.tcl`) and dc_shift from one .dc sweep beside the op bench (`dc_sweep.tcl`), the mirrors' and pairs' mismatch sigma from the kit's threshold mismatch beside their 40 samples (`benches/mismatch_hand.tcl`), and the bootstrap capacitor's bottom plate by area and perimeter beside its bench, with the MIM arrays' mismatch (`benches/caps_hand.tcl`); it takes about 5 minutes. The schematic's characterisation over corners, samples and crossings runs outside CI, as "SKY130 converter: schematic results over corners and mismatch" and "SKY130 converter: crossings" say, with `design/studies/figure_tables.tcl` writing their figure tables and `design/studies/noise_completed.tcl` adding the resistor body noise that .noise leaves out.
 
 ## Tools
 
