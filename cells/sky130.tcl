@@ -122,5 +122,7 @@ foreach {cell parameters} $mim_arrays {
     set layout [ragcell::caps $kit -name $cell {*}$parameters]
     set netlist [ragcell::caps_netlist $kit -name $cell {*}$parameters]
     mark_rings $cell $layout
+    mark $cell mim_centroid [dict get [ragcell::caps_plan $kit [list -name $cell {*}$parameters]] nets]
+    mark $cell mim_dummies VSS
     write_cell $cell [list [list $cell [dict get $netlist ports] [dict get $netlist lines]]]
 }

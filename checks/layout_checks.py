@@ -26,7 +26,11 @@ VIA = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
 LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+MIM_LABELS = {**LABELS, MET4: (71, 5)}
 
 # Ring licon and mcon cuts come as rows 0.34 um apart, broken only at the
 # corners; a wider gap than 2 um means cuts were left out and the ring is
@@ -126,8 +130,30 @@ def parse_resistor_dummies(words):
     return words
 
 
+def parse_mim_centroid(words):
+    """mim_centroid NET [NET ...]"""
+    if not words:
+        raise ValueError("mim_centroid needs at least one net")
+    for word in words:
+        if not NET_NAME.fullmatch(word):
+            raise ValueError(f"mim_centroid net '{word}' is not a net name")
+    if len(set(words)) != len(words):
+        raise ValueError(f"mim_centroid names a net twice: {' '.join(words)}")
+    return words
+
+
+def parse_mim_dummies(words):
+    """mim_dummies NET"""
+    if len(words) != 1:
+        raise ValueError(f"mim_dummies needs exactly one net, got {len(words)}")
+    if not NET_NAME.fullmatch(words[0]):
+        raise ValueError(f"mim_dummies net '{words[0]}' is not a net name")
+    return words
+
+
 PARSERS = {"guard": parse_guard, "centroid": parse_centroid, "dummies": parse_dummies,
-           "resistor_dummies": parse_resistor_dummies}
+           "resistor_dummies": parse_resistor_dummies, "mim_centroid": parse_mim_centroid,
+           "mim_dummies": parse_mim_dummies}
 
 
 def read_marks(path):
@@ -691,6 +717,216 @@ def check_resistor_dummies(layout, top):
     return True, f"{len(rows)} row(s) of resistor bodies, each with a shorted dummy at both ends"
 
 
+# MIM arrays
+
+class Mim:
+    def __init__(self, box, area, x, y, bottom, top):
+        self.box = box
+        self.area = area
+        self.x = x
+        self.y = y
+        self.bottom = bottom
+        self.top = top
+        self.row = None
+        self.column = None
+
+
+def inside_point(region):
+    """A point inside the first polygon of a non-empty region."""
+    # Keep the pieces bound while reading from them (see loose_piece).
+    parts = region.decompose_trapezoids()
+    return next(parts.each()).bbox().center()
+
+
+class MimArray:
+    """MIMs (capm) with the nets of their plates, named by the pin labels.
+
+    The bottom plate is the metal3 under the MIM, traced through via2, metal2,
+    via1 and metal1; the top plate is the capm itself, reached by the MIM
+    contact from metal4. The substrate net is the net of the p-tap.
+    """
+
+    def __init__(self, layout, top):
+        self.layout = layout
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        layers = {}
+        for spec in (TAP, PSDM, NWELL, DNWELL, LICON, LI, MCON, MET1, VIA, MET2, VIA2, MET3, VIA3, MET4, CAPM):
+            layers[spec] = l2n.make_layer(layout.layer(*spec), "mim_%d_%d" % spec)
+        ptap = (layers[TAP] & layers[PSDM]) - layers[NWELL] - layers[DNWELL]
+        l2n.register(ptap, "mim_ptap")
+
+        # Split via3 at the capm edge: over capm it is the MIM contact and
+        # joins only the top plate to metal4, or every MIM would read shorted.
+        # Clear of capm it joins metal3 to metal4, as a dummy's drop does.
+        contact = layers[VIA3] & layers[CAPM]
+        drop = layers[VIA3] - layers[CAPM]
+        l2n.register(contact, "mim_contact")
+        l2n.register(drop, "mim_drop")
+
+        # conductor stack
+        stack = [ptap] + [layers[spec] for spec in (LICON, LI, MCON, MET1, VIA, MET2, VIA2, MET3)]
+        stack += [drop, layers[MET4]]
+        for layer in stack + [layers[CAPM], contact]:
+            l2n.connect(layer)
+        for lower, upper in zip(stack, stack[1:]):
+            l2n.connect(lower, upper)
+        l2n.connect(layers[CAPM], contact)
+        l2n.connect(contact, layers[MET4])
+
+        # net names from labels
+        for metal, label in MIM_LABELS.items():
+            text = l2n.make_text_layer(layout.layer(*label), "mim_label_%d_%d" % label)
+            l2n.connect(layers[metal], text)
+
+        l2n.extract_netlist()
+        circuit = l2n.netlist().circuit_by_name(top.name)
+
+        # names, and the substrate
+        self.names = {}
+        self.texts = {}
+        self.substrate = set()
+        for net in circuit.each_net() if circuit is not None else ():
+            names = net_names(net)
+            self.texts[net.cluster_id] = ",".join(names) or "an unlabelled net"
+            for name in names:
+                self.names.setdefault(name, set()).add(net.cluster_id)
+            if not l2n.shapes_of_net(net, ptap, True).is_empty():
+                self.substrate.add(net.cluster_id)
+
+        # plates of each MIM
+        metal3 = drawn(layout, top, MET3)
+        contacts = drawn(layout, top, VIA3)
+        self.mims = []
+        for polygon in drawn(layout, top, CAPM).merged().each():
+            body = db.Region(polygon)
+            area, x, y = gate_centre(body, layout.dbu)
+            plates = []
+            for layer, reach in ((layers[MET3], body & metal3), (layers[CAPM], body & contacts)):
+                net = None if reach.is_empty() else l2n.probe_net(layer, inside_point(reach))
+                plates.append(None if net is None else net.cluster_id)
+            self.mims.append(Mim(polygon.bbox().to_dtype(layout.dbu), area, x, y, *plates))
+
+        self.rows = number_lines(self.mims, "row")
+        self.columns = number_lines(self.mims, "column")
+
+    def on(self, cluster, name):
+        return cluster is not None and cluster in self.names.get(name, ())
+
+    def text(self, cluster):
+        return "no net" if cluster is None else self.texts.get(cluster, "an unlabelled net")
+
+    def dummy(self, mim):
+        return mim.bottom in self.substrate and mim.top in self.substrate
+
+    def plates(self, mim):
+        return f"bottom {self.text(mim.bottom)}, top {self.text(mim.top)}"
+
+    def place(self, mim):
+        return f"MIM at row {mim.row}, column {mim.column} {point_text(mim.x, mim.y)}"
+
+
+def number_lines(mims, kind):
+    """Numbers the rows or columns of MIM positions from 1, from the bottom or left; returns how many.
+
+    A line takes every MIM whose centre lies on the first MIM of the line, so
+    a unit moved a few nm off its place keeps its row and column.
+    """
+    if kind == "row":
+        centre, far = (lambda mim: mim.y), (lambda mim: mim.box.top)
+    else:
+        centre, far = (lambda mim: mim.x), (lambda mim: mim.box.right)
+    count = 0
+    reach = None
+    for mim in sorted(mims, key=centre):
+        if reach is None or centre(mim) > reach:
+            count += 1
+            reach = far(mim)
+        setattr(mim, kind, count)
+    return count
+
+
+def check_mim_centroid(array, nets):
+    if not array.mims:
+        return False, "no MIM (capm) in the cell, so there is no centroid"
+
+    # groups
+    units = [mim for mim in array.mims if not array.dummy(mim)]
+    centres = []
+    for net in nets:
+        if net not in array.names:
+            return False, f"no net is labelled {net}, so it has no MIM for the centroid"
+        group = [mim for mim in units if array.on(mim.bottom, net) or array.on(mim.top, net)]
+        if not group:
+            return False, f"no MIM other than a dummy has a plate on {net}, so it has no centroid"
+        area = sum(mim.area for mim in group)
+        x = sum(mim.area * mim.x for mim in group) / area
+        y = sum(mim.area * mim.y for mim in group) / area
+        centres.append((net, x, y, f"{net} {len(group)} unit(s) at {point_text(x, y)}"))
+
+    # The array's centre is the middle of the box round all its MIMs, not
+    # their area centroid, which would follow the units checked against it.
+    frame = db.DBox()
+    for mim in array.mims:
+        frame += mim.box
+    x, y = frame.center().x, frame.center().y
+    dummies = len(array.mims) - len(units)
+    centres.append(("array", x, y,
+                    f"array of {len(array.mims)} MIMs ({dummies} dummies) centred at {point_text(x, y)}"))
+
+    # Ties within rounding go to the first pair in mark order, so that the
+    # pair named does not hang on the last bit of a float.
+    pairs = list(itertools.combinations(centres, 2))
+    distances = [math.dist(first[1:3], second[1:3]) for first, second in pairs]
+    largest = max(distances)
+    index = next(index for index, distance in enumerate(distances) if distance >= largest - 1e-9)
+    first, second = pairs[index]
+    pair = f"{first[0]}-{second[0]}"
+    groups = "; ".join(centre[3] for centre in centres)
+    if largest > CENTROID_TOLERANCE + 1e-9:
+        return False, (f"centroids of {pair} are {largest:.4f} um apart, over the "
+                       f"{CENTROID_TOLERANCE:.3f} um limit; {groups}")
+    return True, f"worst pair {pair} {largest:.4f} um (limit {CENTROID_TOLERANCE:.3f} um); {groups}"
+
+
+def check_mim_dummies(array, net):
+    if not array.mims:
+        return False, "no MIM (capm) in the cell, so there is no dummy ring to check"
+    if net not in array.names:
+        return False, f"no net is labelled {net}, so no MIM can be a dummy on it"
+    rows, columns = array.rows, array.columns
+    if rows < 3 or columns < 3:
+        return False, f"{rows} x {columns} MIM positions: too few to hold a ring of dummies round a unit"
+
+    def outer(row, column):
+        return row in (1, rows) or column in (1, columns)
+
+    # gaps in the ring
+    problems = []
+    taken = {(mim.row, mim.column) for mim in array.mims}
+    for row in range(1, rows + 1):
+        for column in range(1, columns + 1):
+            if outer(row, column) and (row, column) not in taken:
+                problems.append((row, column, f"no MIM at row {row}, column {column}, so the ring has a gap"))
+
+    # plates on and inside the boundary
+    for mim in array.mims:
+        both = array.on(mim.bottom, net) and array.on(mim.top, net)
+        if outer(mim.row, mim.column) and not both:
+            problems.append((mim.row, mim.column, f"{array.place(mim)} on the boundary is not a dummy on {net} "
+                                                  f"({array.plates(mim)})"))
+        elif not outer(mim.row, mim.column) and both:
+            problems.append((mim.row, mim.column, f"{array.place(mim)} inside the boundary is tied as a dummy "
+                                                  f"on {net} ({array.plates(mim)})"))
+
+    if problems:
+        problems.sort(key=lambda problem: problem[:2])
+        more = f" ({len(problems) - 1} more)" if len(problems) > 1 else ""
+        return False, problems[0][2] + more
+    ring = sum(1 for mim in array.mims if outer(mim.row, mim.column))
+    return True, (f"{rows} x {columns} MIM positions: {ring} on the boundary, each with both plates on {net}; "
+                  f"{len(array.mims) - ring} inside, none with both")
+
+
 # Cells
 
 def check_cell(report, cell, gds_path, marks_path):
@@ -712,6 +948,7 @@ def check_cell(report, cell, gds_path, marks_path):
         report.add(False, cell, "gds", problem)
 
     extraction = None
+    mims = None
     for mark in marks:
         if layout is None:
             report.add(False, cell, mark.label, "not checked: no usable layout")
@@ -721,6 +958,13 @@ def check_cell(report, cell, gds_path, marks_path):
                 ok, message = check_guard(layout, top, *mark.arguments)
             elif mark.kind == "resistor_dummies":
                 ok, message = check_resistor_dummies(layout, top)
+            elif mark.kind in ("mim_centroid", "mim_dummies"):
+                if mims is None:
+                    mims = MimArray(layout, top)
+                if mark.kind == "mim_centroid":
+                    ok, message = check_mim_centroid(mims, mark.arguments)
+                else:
+                    ok, message = check_mim_dummies(mims, mark.arguments[0])
             else:
                 if extraction is None:
                     extraction = Extraction(layout, top)

@@ -374,6 +374,118 @@ namespace eval ::layout_checks {
         lines resistor_garbled
     } -match glob -result {FAIL resistor_garbled marks: line 2: cannot parse 'resistor_dummies A'*}
 
+    # MIM centroid
+
+    test layout_checks-mim-centroid-1 {a 1:2:4 array in a ring of dummies passes both MIM checks} -body {
+        lines mim_1_2_4
+    } -match glob -result [join {
+        {pass mim_1_2_4 mim_centroid C1 C2 C3: worst pair C1-C2 0.0000 um (limit 0.010 um); C1 1 unit(s) at\
+            (26.000, 8.000); C2 2 unit(s) *; C3 4 unit(s) *; array of 27 MIMs (20 dummies) centred at (26.000, 8.000)}
+        {pass mim_1_2_4 mim_dummies VSS: 3 x 9 MIM positions: 20 on the boundary, each with both plates on VSS;\
+            7 inside, none with both}
+    } \n]
+
+    test layout_checks-mim-centroid-2 {a 3 x 4 array of one net in its ring passes both MIM checks} -body {
+        lines mim_boot
+    } -match glob -result [join {
+        {pass mim_boot mim_centroid IN: worst pair IN-array 0.0000 um*; IN 12 unit(s) *; array of 30 MIMs (18 dummies) *}
+        {pass mim_boot mim_dummies VSS: 5 x 6 MIM positions: 18 on the boundary*}
+    } \n]
+
+    test layout_checks-mim-centroid-3 {C1's unit 0.011 um off the centre fails} -body {
+        lines mim_c1_past
+    } -match glob -result {FAIL mim_c1_past mim_centroid C1 C2 C3: centroids of C1-C2 are 0.0110 um apart, over*}
+
+    test layout_checks-mim-centroid-4 {C1's unit 0.009 um off the centre passes} -body {
+        lines mim_c1_inside
+    } -match glob -result {pass mim_c1_inside mim_centroid C1 C2 C3: worst pair C1-C2 0.0090 um*}
+
+    test layout_checks-mim-centroid-5 {C1's unit at the end of the row fails} -body {
+        lines mim_c1_aside
+    } -match glob -result {FAIL mim_c1_aside mim_centroid C1 C2 C3: centroids of C1-C3 are 27.0000 um apart*}
+
+    test layout_checks-mim-centroid-6 {one net's units 0.011 um off the ring's centre fail} -body {
+        lines mim_boot_past
+    } -match glob -result {FAIL mim_boot_past mim_centroid IN: centroids of IN-array are 0.0110 um apart*}
+
+    test layout_checks-mim-centroid-7 {one net's units 0.009 um off the ring's centre pass} -body {
+        lines mim_boot_inside
+    } -match glob -result {pass mim_boot_inside mim_centroid IN: worst pair IN-array 0.0090 um*}
+
+    # C2 and C3 each sit 0.008 um from C1 and the array's centre but 0.016 um from each other
+    foreach {index nets pair} {
+        8 {C1 C2 C3} C2-C3
+        9 {C2 C1 C3} C2-C3
+        10 {C3 C2 C1} C3-C2
+    } {
+        test layout_checks-mim-centroid-$index "the worst pair is found when C2, C3 move, listed $nets" -body {
+            lines mim_three_c2_c3 "mim_centroid $nets:"
+        } -match glob -result "FAIL mim_three_c2_c3 mim_centroid $nets: centroids of $pair are 0.0160 um apart*"
+    }
+
+    # the same with C1 and C3 displaced
+    foreach {index nets pair} {
+        11 {C2 C1 C3} C1-C3
+        12 {C1 C2 C3} C1-C3
+        13 {C3 C1 C2} C3-C1
+    } {
+        test layout_checks-mim-centroid-$index "the worst pair is found when C1, C3 move, listed $nets" -body {
+            lines mim_three_c1_c3 "mim_centroid $nets:"
+        } -match glob -result "FAIL mim_three_c1_c3 mim_centroid $nets: centroids of $pair are 0.0160 um apart*"
+    }
+
+    test layout_checks-mim-centroid-14 {a labelled net on no MIM fails} -body {
+        lines mim_no_net "mim_centroid C1 C4:"
+    } -result {FAIL mim_no_net mim_centroid C1 C4: no MIM other than a dummy has a plate on C4, so it has no centroid}
+
+    test layout_checks-mim-centroid-15 {a net with no label fails} -body {
+        lines mim_no_net "mim_centroid C1 C9:"
+    } -result {FAIL mim_no_net mim_centroid C1 C9: no net is labelled C9, so it has no MIM for the centroid}
+
+    test layout_checks-mim-centroid-16 {a cell without MIMs fails both MIM checks} -body {
+        lines mim_none "mim_"
+    } -result [join {
+        {FAIL mim_none mim_centroid IN: no MIM (capm) in the cell, so there is no centroid}
+        {FAIL mim_none mim_dummies VSS: no MIM (capm) in the cell, so there is no dummy ring to check}
+    } \n]
+
+    # MIM dummy ring
+
+    test layout_checks-mim-dummies-1 {a unit in place of a ring dummy fails} -body {
+        lines mim_ring_unit
+    } -result {FAIL mim_ring_unit mim_dummies VSS: MIM at row 2, column 1 (2.000, 8.000) on the boundary\
+        is not a dummy on VSS (bottom C3, top T)}
+
+    test layout_checks-mim-dummies-2 {a ring dummy with its top plate on another net fails} -body {
+        lines mim_ring_top
+    } -result {FAIL mim_ring_top mim_dummies VSS: MIM at row 1, column 5 (26.000, 2.000) on the boundary\
+        is not a dummy on VSS (bottom VSS, top T)}
+
+    test layout_checks-mim-dummies-3 {an inner MIM tied as a dummy fails} -body {
+        lines mim_inner_dummy
+    } -result {FAIL mim_inner_dummy mim_dummies VSS: MIM at row 2, column 8 (44.000, 8.000) inside the boundary\
+        is tied as a dummy on VSS (bottom VSS, top VSS)}
+
+    test layout_checks-mim-dummies-4 {a ring with a corner dummy left out fails} -body {
+        lines mim_ring_gap
+    } -result {FAIL mim_ring_gap mim_dummies VSS: no MIM at row 1, column 1, so the ring has a gap}
+
+    test layout_checks-mim-dummies-5 {two MIMs side by side hold no ring} -body {
+        lines mim_too_small
+    } -match glob -result {FAIL mim_too_small mim_dummies VSS: 1 x 2 MIM positions: too few*}
+
+    test layout_checks-mim-marks-1 {every garbled MIM mark fails, and the good line still runs} -body {
+        lines mim_garbled
+    } -match glob -result [join {
+        {FAIL mim_garbled marks: line 2: cannot parse 'mim_centroid': mim_centroid needs at least one net}
+        {FAIL mim_garbled marks: line 3: cannot parse 'mim_centroid C1 C1': mim_centroid names a net twice*}
+        {FAIL mim_garbled marks: line 4: cannot parse 'mim_centroid C1 2x': mim_centroid net '2x' is not a net name}
+        {FAIL mim_garbled marks: line 5: cannot parse 'mim_dummies': mim_dummies needs exactly one net, got 0}
+        {FAIL mim_garbled marks: line 6: cannot parse 'mim_dummies VSS VDD': mim_dummies needs exactly one net, got 2}
+        {FAIL mim_garbled marks: line 7: cannot parse 'mim_dummies 1x': mim_dummies net '1x' is not a net name}
+        {pass mim_garbled mim_dummies VSS: *}
+    } \n]
+
     # command line
 
     test layout_checks-command-1 {a folder with failures exits 1 after a closing count} -body {
@@ -435,6 +547,7 @@ namespace eval ::layout_checks {
         mn_pair_*   {{guard ring [-0-9]} centroid dummies}
         mp_pair_*   {"guard ring ntap" {guard ring [-0-9]} centroid dummies}
         ladder_*    {"guard ring" resistor_dummies}
+        caps_*      {{guard ring [-0-9]} mim_centroid mim_dummies}
         dcpath      {"guard ring ntap" {guard ring [-0-9]} centroid dummies resistor_dummies}
     }
 

@@ -20,9 +20,15 @@ MCON = (67, 44)
 MET1 = (68, 20)
 VIA = (68, 44)
 MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
 LI_LABEL = (67, 5)
 MET1_LABEL = (68, 5)
 MET2_LABEL = (69, 5)
+MET4_LABEL = (71, 5)
 
 CUT = 0.17
 CUT_PITCH = 0.34
@@ -324,6 +330,89 @@ def resistor_case(name, rows, marks=("resistor_dummies",), **row):
     return sketch
 
 
+# MIM arrays
+MIM_SIDE = 4.0
+MIM_PITCH = 6.0
+MIM_MARGIN = 0.6
+BUS = 0.3
+BUS_PITCH = 0.6
+DUMMY = ("VSS", "VSS")
+
+
+def ringed(inner, dummy=DUMMY):
+    """inner rows (bottom first) of (bottom, top) nets, in a complete ring of dummies."""
+    columns = len(inner[0]) + 2
+    rows = [[dummy] * columns]
+    rows += [[dummy, *row, dummy] for row in inner]
+    rows.append([dummy] * columns)
+    return rows
+
+
+def mim_array(sketch, sites, shifts=None):
+    """MIM units as ragcell::caps draws them, wired more plainly, inside a p-tap ring on VSS.
+
+    sites: rows from the bottom of (bottom net, top net), or None for an empty
+    place. Each unit's metal3 drops by a via2 onto a metal2 bus of its bottom
+    net under its column, and the buses run down to one metal1 trunk per net;
+    VSS's trunk joins the ring. A site with one net on both plates has its
+    top plate dropped by a via3 beside the MIM onto its own metal3; any other
+    top plate carries its net as a metal4 label. shifts maps a bottom net to
+    an x offset given to its units.
+    """
+    shifts = shifts or {}
+    rows = len(sites)
+    columns = len(sites[0])
+    bottoms = sorted({site[0] for row in sites for site in row if site}, key=lambda net: (net != "VSS", net))
+    trunk_y = {net: -1.5 - index * BUS_PITCH for index, net in enumerate(bottoms)}
+    width = columns * MIM_PITCH
+
+    # units
+    for row, entries in enumerate(sites):
+        for column, site in enumerate(entries):
+            if site is None:
+                continue
+            bottom, top = site
+            x = column * MIM_PITCH + shifts.get(bottom, 0.0)
+            y = row * MIM_PITCH
+            sketch.box(MET3, x - 0.14, y - MIM_MARGIN, x + MIM_SIDE + 0.14, y + MIM_SIDE + 0.14)
+            sketch.box(CAPM, x, y, x + MIM_SIDE, y + MIM_SIDE)
+            sketch.box(VIA3, x + 0.2, y + 0.2, x + MIM_SIDE - 0.2, y + MIM_SIDE - 0.2)
+            sketch.box(MET4, x + 0.1, y + 0.1, x + MIM_SIDE - 0.1, y + MIM_SIDE - 0.1)
+            bus = column * MIM_PITCH + BUS / 2 + bottoms.index(bottom) * BUS_PITCH
+            sketch.box(VIA2, bus - 0.1, y - 0.4, bus + 0.1, y - 0.2)
+            if top == bottom:
+                sketch.box(VIA3, x + MIM_SIDE - 0.6, y - 0.5, x + MIM_SIDE - 0.2, y - 0.1)
+                sketch.box(MET4, x + MIM_SIDE - 0.7, y - 0.55, x + MIM_SIDE - 0.1, y + 0.2)
+            else:
+                sketch.label(MET4_LABEL, top, x + MIM_SIDE / 2, y + MIM_SIDE / 2)
+
+    # buses, trunks and their labels
+    labelled = set()
+    for column in range(columns):
+        present = {row[column][0] for row in sites if row[column]}
+        for net in present:
+            bus = column * MIM_PITCH + BUS / 2 + bottoms.index(net) * BUS_PITCH
+            low = trunk_y[net] - BUS / 2
+            sketch.box(MET2, bus - BUS / 2, low, bus + BUS / 2, (rows - 1) * MIM_PITCH)
+            sketch.box(VIA, bus - 0.075, trunk_y[net] - 0.075, bus + 0.075, trunk_y[net] + 0.075)
+            if net not in labelled:
+                sketch.label(MET2_LABEL, net, bus, low + 0.1)
+                labelled.add(net)
+    for net, y in trunk_y.items():
+        left = -2.0 if net == "VSS" else -0.2
+        sketch.box(MET1, left, y - BUS / 2, width, y + BUS / 2)
+
+    tap_ring(sketch, inner=(-2.0, min(trunk_y.values()) - 1.0, width + 1.0, rows * MIM_PITCH + 1.0))
+
+
+def mim_case(name, sites, marks, **array):
+    sketch = Sketch(name)
+    mim_array(sketch, sites, **array)
+    for line in marks:
+        sketch.mark(line)
+    return sketch
+
+
 # Cases
 
 def write_cases(folder):
@@ -452,6 +541,59 @@ def write_cases(folder):
     resistor_case("resistor_short_row", [[("A", "A"), ("B", "B")]]).write(folder)
     resistor_case("resistor_none", []).write(folder)
     resistor_case("resistor_garbled", [ladder_strips()], marks=("resistor_dummies A",)).write(folder)
+
+    # MIM arrays: 1:2:4 on a common top plate T, and a bootstrap-style 3 x 4 of IN under G
+    binary = [[(net, "T") for net in ("C3", "C3", "C2", "C1", "C2", "C3", "C3")]]
+    binary_marks = ["mim_centroid C1 C2 C3", "mim_dummies VSS"]
+    boot = [[("IN", "G")] * 4 for _ in range(3)]
+    boot_marks = ["mim_centroid IN", "mim_dummies VSS"]
+    mim_case("mim_1_2_4", ringed(binary), binary_marks).write(folder)
+    mim_case("mim_boot", ringed(boot), boot_marks).write(folder)
+
+    # centroids
+    mim_case("mim_c1_past", ringed(binary), ["mim_centroid C1 C2 C3"], shifts={"C1": 0.011}).write(folder)
+    mim_case("mim_c1_inside", ringed(binary), ["mim_centroid C1 C2 C3"], shifts={"C1": 0.009}).write(folder)
+    aside = [[(net, "T") for net in ("C1", "C2", "C2", "C3", "C3", "C3", "C3")]]
+    mim_case("mim_c1_aside", ringed(aside), ["mim_centroid C1 C2 C3"]).write(folder)
+    mim_case("mim_boot_past", ringed(boot), ["mim_centroid IN"], shifts={"IN": 0.011}).write(folder)
+    mim_case("mim_boot_inside", ringed(boot), ["mim_centroid IN"], shifts={"IN": 0.009}).write(folder)
+
+    # Each displaced group sits 0.008 um from the still one and from the
+    # array's centre; only the two displaced groups, 0.016 um apart, are over.
+    mim_case("mim_three_c2_c3", ringed(binary),
+             ["mim_centroid C1 C2 C3", "mim_centroid C2 C1 C3", "mim_centroid C3 C2 C1"],
+             shifts={"C2": 0.008, "C3": -0.008}).write(folder)
+    mim_case("mim_three_c1_c3", ringed(binary),
+             ["mim_centroid C2 C1 C3", "mim_centroid C1 C2 C3", "mim_centroid C3 C1 C2"],
+             shifts={"C1": 0.008, "C3": -0.008}).write(folder)
+
+    lonely = mim_case("mim_no_net", ringed(binary), ["mim_centroid C1 C4", "mim_centroid C1 C9"])
+    lonely.box(MET2, 0.0, 30.0, 4.0, 30.3)
+    lonely.label(MET2_LABEL, "C4", 0.15, 30.15)
+    lonely.write(folder)
+
+    # dummy ring
+    sites = ringed(binary)
+    sites[1][0] = ("C3", "T")
+    mim_case("mim_ring_unit", sites, ["mim_dummies VSS"]).write(folder)
+    sites = ringed(binary)
+    sites[0][4] = ("VSS", "T")
+    mim_case("mim_ring_top", sites, ["mim_dummies VSS"]).write(folder)
+    sites = ringed(binary)
+    sites[1][7] = DUMMY
+    mim_case("mim_inner_dummy", sites, ["mim_dummies VSS"]).write(folder)
+    sites = ringed(binary)
+    sites[0][0] = None
+    mim_case("mim_ring_gap", sites, ["mim_dummies VSS"]).write(folder)
+    mim_case("mim_too_small", [[DUMMY, ("IN", "G")]], ["mim_dummies VSS"]).write(folder)
+    none = guard_case("mim_none", pin="VSS")
+    none.marks = ["mim_centroid IN", "mim_dummies VSS"]
+    none.write(folder)
+
+    garbled = mim_case("mim_garbled", ringed(binary), [])
+    garbled.marks = ["mim_centroid", "mim_centroid C1 C1", "mim_centroid C1 2x", "mim_dummies",
+                     "mim_dummies VSS VDD", "mim_dummies 1x", "mim_dummies VSS"]
+    garbled.write(folder)
 
 
 def main():

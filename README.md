@@ -78,7 +78,7 @@ make check    # unit tests, the build, and signoff run on every configuration
 |---|---|
 | Magic 8.3 | draws the cells (`cells/build.tcl`), with the kit's magicrc from `$PDK_ROOT` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows over corners and Monte Carlo. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on `signoff/pending` |
-| KLayout Python (`$PYTHON_EXE`) | the project's own layout checks (`checks/layout_checks.py`): p-tap and n-tap guard rings, common centroid, end dummies of transistor rows and resistor rows |
+| KLayout Python (`$PYTHON_EXE`) | the project's own layout checks (`checks/layout_checks.py`): p-tap and n-tap guard rings, common centroid, end dummies of transistor rows and resistor rows, centroid and dummy ring of MIM arrays |
 | ngspice 45 | benches, through signoff, the hand-calculation comparisons and the studies |
 | tclsh with tcltest | unit tests (`tests/run.tcl`, last line `N passed, N failed`) |
 
