@@ -82,20 +82,22 @@ The bottom plate reads 0.167 pF, 11% over the plan's 0.15 pF. Area and edge frin
 
 ## Results
 
-From `RAGCELL_KIT=sky130 RAGCELL_OUT=build/caps_try magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/build.tcl` and `signoff run build/caps_try/caps_try.toml -v` (signoff 1.6c), on commit 400141b with this work uncommitted in the tree. `caps_try.toml` includes `signoff/prims_sky130.limits.toml`, lists the four cells built under build/caps_try, and holds the same [[bench]] and [[spec]] entries as `signoff/prims_sky130.toml`. DRC (KLayout and Magic's full rules), LVS and extraction passed for all four cells, and all four rows were met (SIGNOFF PASS).
+From `signoff run signoff/prims_sky130.toml` on the tree of commit 3c0ca8b (signoff 1.6c, extracted netlists, mismatch seeds 1 to 40). DRC (KLayout and Magic's full rules), LVS and extraction passed for all four cells, and every row was met.
 
-| Figure | tt_27 | Worst corner | Worst sample | Sampled sigma |
-|---|---|---|---|---|
-| `caps_1_2_4.err_pct` | 0.049% | 0.056% (ff) | 0.128% (sample 7) | 0.045% (C1's signed deviation) |
-| `caps_boot.bottom_pf` | 0.1671 pF | 0.1671 pF | 0.1671 pF | 0 |
+| Figure | Limit | tt_27 | Worst corner | Worst sample | Sampled sigma |
+|---|---|---|---|---|---|
+| `caps_1_2_4.err_pct` | 1% | 0.049% | 0.056% (ff_m40) | 0.128% (sample 7) | 0.045% (C1's signed deviation) |
+| `caps_boot.bottom_pf` | 0.2 pF | 0.1671 pF | 0.1671 pF | 0.1671 pF | 0 |
+| `caps_boot.top_pf` | 0.05 pF | 0.0279 pF | 0.0279 pF | 0.0279 pF | 0 |
+| `caps_f.extra_ff` | 10 fF | 7.34 fF | 7.34 fF | 7.59 fF (sample 7) | 0.12 fF |
+| `caps_vref.c_pf` | at least 14.1 pF | 21.34 pF | 18.98 pF (ff) | 21.34 pF (sample 36) | 0.001 pF |
 
-The ratio error at the corners is wiring. Each unit picks up about 9.5 fF of metal to T, the one-unit terminal in the middle a little more than the four-unit ends, and the MIM's corners only scale the 206 fF units against it, so ff reads highest. Temperature moves nothing.
+The ratio error at the corners is wiring. Each unit picks up about 9.5 fF of metal to T, the one-unit terminal in the middle a little more than the four-unit ends, and the MIM's corners only scale the 206 fF units against it, so ff reads highest. Temperature moves nothing. `caps_f`'s added 7.3 fF is almost all the extraction's metal4-over-metal3 term below (84 aF/um2 over the 8.85 um square of its top plate is 6.6 fF), so the real coupling outside Cf is under 1 fF.
 
 Other figures of the same run:
 
 | Figure | Value |
 |---|---|
-| `caps_boot` G to VSS (`top_pf`) | 0.028 pF, a divider of 0.13% against C |
 | `caps_boot` capacitor (`c_pf`) | 21.32 pF at tt_27, 23.81 pF at ss, 18.95 pF at ff, sampled sigma 0.001 pF |
 | `caps_f` IN to VSS, OUT to VSS (extracted) | 5.4 fF, 4.6 fF |
 
@@ -121,7 +123,11 @@ The model card in libs.ref (`sky130_fd_pr__cap_mim_m3_1.model.spice`, 2.8% / sqr
 
 `tests/caps.test` with `tests/cases/magic_caps.tcl` checks each bad parameter listed in `tests/cases/caps_bad.tcl`, in tclsh and inside Magic. The error must name the parameter, and neither the procedure nor the netlist may leave a cell or paint in the open cell. The made-up kit `nokit` is refused the same way. Five good arrays draw clean under Magic's full rules with all their pins, namely the 1:2:4 row, a one-net bottom plate, VSS on the bottom plate, a cross-coupled 2:2 and a single unit. Over nine placements every terminal keeps its count and the array's centre, the dummy ring is complete, and the netlists put the top plate first.
 
-The benches run on stand-in netlists in tests/cases. MIM units at 1:2:4 read no error and C1 0.8% high passes. C1 1.2% high, C1 1.2% low and C2 1.5% high each read just past 1%, from the terminal that is off and equal to the share error worked out in the test. IN at 0.19 pF passes and at 0.21 pF fails, and with the values swapped G's 0.21 pF is never read as IN's. A netlist without the cell, or one cut off inside it, fails with no figure. The hand script runs on made-up run folders, once agreeing, once with twice the bottom plate, once with twice the spread and once without logs, and only the first passes.
+The benches run on stand-in netlists in tests/cases. MIM units at 1:2:4 read no error and C1 0.8% high passes. C1 1.2% high, C1 1.2% low and C2 1.5% high each read just past 1%, from the terminal that is off and equal to the share error worked out in the test. IN at 0.19 pF passes and at 0.21 pF fails, and with the values swapped G's 0.21 pF is never read as IN's. G at 0.049 pF passes the top-plate row and at 0.051 pF fails. Cf's bench reads 9.9 fF of wiring beside the kit's MIM as passing and 10.1 fF as failing, and VREF's reads 14.2 pF as passing and 14.0 pF as failing. A netlist without the cell, or one cut off inside it, fails with no figure. The hand script runs on made-up run folders, once agreeing, once with twice the bottom plate, once with twice the spread and once without logs, and only the first passes.
+
+## Layout checks
+
+`checks/layout_checks.py` checks each cell's p-tap ring, that the units of every terminal share the array's centre (`mim_centroid`, within 0.01 um), and that every MIM of the outer ring is a dummy with both plates on VSS while no inner MIM is (`mim_dummies`). The plates are traced through the metal stack from each MIM; a via3 over the MIM is its contact and joins only the top plate, while a via3 beside it drops a dummy's top plate onto its bottom plate. On the four cells every centroid distance is 0.0000 um.
 
 ## Faults
 
@@ -129,6 +135,8 @@ The benches run on stand-in netlists in tests/cases. MIM units at 1:2:4 read no 
 |---|---|---|
 | `caps_ratio` | the recipe draws and netlists `caps_1_2_4` as 2:2:4 | `caps_1_2_4_err` |
 | `caps_boot_flipped` | the recipe puts G on the bottom plate and IN on the top | `caps_boot_top` |
+| `caps_loose_dummies` | the dummies' top plates are not dropped onto their bottom plates | `mim_dummies` on `caps_boot` |
+| `sequential_placement` | the shared placement puts the units side by side | `mim_centroid` on `caps_1_2_4` (a second fault entry) |
 
 ## Not run
 

@@ -73,7 +73,7 @@ The buffer's offset budget does not cover the hand-over of its tail between the 
 
 ## Results
 
-From `signoff run signoff/prims_sky130.toml` at commit 03fa045 (extracted netlists, mismatch seeds 1 to 40). Corner figures are the row's figure; the sampled mean and sigma are of the signed figure (`dev_pct` or `offset_mv`), read from the same run's logs by `benches/mismatch_hand.tcl`.
+From `signoff run signoff/prims_sky130.toml` at commit 03fa045, and again on the tree of 3c0ca8b with the same figures (extracted netlists, mismatch seeds 1 to 40). Corner figures are the row's figure; the sampled mean and sigma are of the signed figure (`dev_pct` or `offset_mv`), read from the same run's logs by `benches/mismatch_hand.tcl`.
 
 | Bench | Limit | tt_27 | Worst corner | Worst sample | Sampled mean | Sampled sigma |
 |---|---|---|---|---|---|---|
