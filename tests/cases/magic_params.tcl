@@ -4,21 +4,7 @@ lappend auto_path [file join $::env(RAGCELL_ROOT) ragcell]
 package require ragcell
 set kit [ragcell::kit sky130]
 
-proc painted {cell} {
-    load $cell -silent
-    select top cell
-    set values [box values]
-    # an empty cell reports a 1 x 1 box
-    expr {([lindex $values 2] - [lindex $values 0]) * ([lindex $values 3] - [lindex $values 1]) > 1}
-}
-
-proc attempt {label script} {
-    set before [cellname list allcells]
-    set code [catch {uplevel #0 $script} message]
-    set after [cellname list allcells]
-    set new [lmap cell $after {expr {$cell in $before ? [continue] : $cell}}]
-    puts "CASE $label code=$code new={$new} message={$message}"
-}
+source [file join $::env(RAGCELL_ROOT) tests cases magic_attempt.tcl]
 
 attempt ratio_fraction {ragcell::array $kit -name bad1 -w 10 -l 1 -ratio {1 6.5}}
 attempt ratio_zero     {ragcell::array $kit -name bad2 -w 10 -l 1 -ratio {1 0}}
