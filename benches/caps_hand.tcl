@@ -6,9 +6,7 @@
 source [file join [file dirname [file normalize [info script]]] ratio_run.tcl]
 set root $ratio::root
 lappend auto_path [file join $root ragcell]
-source [file join $root ragcell ragcell.tcl]
-source [file join $root ragcell array.tcl]
-source [file join $root ragcell caps.tcl]
+package require ragcell
 
 set bottom_tolerance 0.25
 set sigma_tolerance 0.40

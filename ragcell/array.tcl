@@ -99,7 +99,7 @@ proc ragcell::array_plan {kit arguments} {
     need_name -name $name
     # the isolated well is a p-well, so the array takes NMOS only
     lassign [mos_unit $kit $type $w $l $fingers n] device finger_w
-    need_ratio $ratio
+    need_units -ratio $ratio device
     need_count -rows $rows 1
     if {$drains eq ""} {
         for {set index 1} {$index <= [llength $ratio]} {incr index} { lappend drains D$index }

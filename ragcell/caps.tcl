@@ -37,17 +37,7 @@ proc ragcell::caps_plan {kit arguments} {
         }
     }
 
-    if {[llength $counts] < 1} {
-        error "ragcell: -counts is empty"
-    }
-    foreach count $counts {
-        if {![string is integer -strict $count]} {
-            error "ragcell: -counts {$counts} holds '$count', which is not an integer"
-        }
-        if {$count < 1} {
-            error "ragcell: -counts {$counts} holds $count; every terminal needs at least one unit"
-        }
-    }
+    need_units -counts $counts terminal
     if {$nets eq ""} {
         for {set index 1} {$index <= [llength $counts]} {incr index} { lappend nets C$index }
     }

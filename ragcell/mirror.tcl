@@ -28,7 +28,7 @@ proc ragcell::mirror_plan {kit arguments} {
 
     need_name -name $name
     lassign [mos_unit $kit $type $w $l $fingers] device finger_w
-    need_ratio $ratio 2
+    need_units -ratio $ratio device 2
     need_count -rows $rows 1
     need_flag -diode $diode
     need_flag -guard $guard

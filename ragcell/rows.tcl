@@ -221,20 +221,20 @@ proc ragcell::mos_unit {kit type w l fingers {polarities {n p}}} {
     list $device $finger_w
 }
 
-# A ratio list of unit counts, at least the given number of devices
-proc ragcell::need_ratio {ratio {least 1}} {
-    if {[llength $ratio] < 1} {
-        error "ragcell: -ratio is empty"
+# A list of unit counts, one per device or terminal, at least least of them
+proc ragcell::need_units {option values what {least 1}} {
+    if {[llength $values] < 1} {
+        error "ragcell: $option is empty"
     }
-    if {[llength $ratio] < $least} {
-        error "ragcell: -ratio {$ratio} must give a reference and at least one output"
+    if {[llength $values] < $least} {
+        error "ragcell: $option {$values} must give a reference and at least one output"
     }
-    foreach count $ratio {
+    foreach count $values {
         if {![string is integer -strict $count]} {
-            error "ragcell: -ratio {$ratio} holds '$count', which is not an integer"
+            error "ragcell: $option {$values} holds '$count', which is not an integer"
         }
         if {$count < 1} {
-            error "ragcell: -ratio {$ratio} holds $count units; every device needs at least one"
+            error "ragcell: $option {$values} holds $count units; every $what needs at least one"
         }
     }
 }

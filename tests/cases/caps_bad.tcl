@@ -29,7 +29,7 @@ set caps_bad {
     counts_fraction  {-name cell -w 10 -l 10 -counts {1 2.5 4} -common T}
                      {*-counts {1 2.5 4} holds '2.5', which is not an integer*}
     counts_zero      {-name cell -w 10 -l 10 -counts {1 0 4} -common T}
-                     {*-counts {1 0 4} holds 0; every terminal needs at least one unit*}
+                     {*-counts {1 0 4} holds 0 units; every terminal needs at least one*}
     counts_negative  {-name cell -w 10 -l 10 -counts {1 -2 4} -common T}
                      {*-counts {1 -2 4} holds -2*}
     counts_odd       {-name cell -w 10 -l 10 -counts {1 3} -common T}
