@@ -169,11 +169,7 @@ proc ragcell::array {kit args} {
         pin $kit m2 $net $rect
         dict set pins $net $rect
     }
-    lassign $ntap_inner nx0 ny0 nx1 ny1
-    set mid [expr {($ny0 + $ny1) / 2.0}]
-    set rect [list [expr {$nx0 - $tap_w}] [expr {$mid - 0.15}] $nx0 [expr {$mid + 0.15}]]
-    pin $kit m1 $well $rect
-    dict set pins $well $rect
+    dict set pins $well [ring_pin $kit $well $ntap_inner]
 
     return [dict create name $name bbox $nwell_outer core $core ports [list $gate {*}$drains $source $well] \
                 pins $pins rings [list [list ntap $nwell_inner $well]] \

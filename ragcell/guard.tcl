@@ -4,7 +4,7 @@ namespace eval ragcell {
     variable guard_defaults {
         around  !required
         kind    ptap
-        space   0.30
+        space   {}
         pin     VSS
     }
 }
@@ -23,6 +23,10 @@ proc ragcell::guard_plan {kit arguments} {
     }
     if {$kind ni {ptap ntap}} {
         error "ragcell: -kind '$kind' must be ptap or ntap"
+    }
+    if {$space eq ""} {
+        set space [rule $kit guard_space]
+        dict set option space $space
     }
     need_number -space $space [rule $kit tap_nwell_space]
     need_name -pin $pin
@@ -44,8 +48,6 @@ proc ragcell::guard {kit args} {
         paint_ring $kit nwell $well_inner [expr {$tap_w + 2 * $enclosure}]
         set outer [grow $outer $enclosure]
     }
-    lassign $inner x0 y0 x1 y1
-    set mid [expr {($y0 + $y1) / 2.0}]
-    pin $kit m1 $pin [list [expr {$x0 - $tap_w}] [expr {$mid - 0.15}] $x0 [expr {$mid + 0.15}]]
+    ring_pin $kit $pin $inner
     return $outer
 }

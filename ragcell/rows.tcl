@@ -27,11 +27,12 @@ proc ragcell::mos_rows {kit row} {
     set via [rule $kit via1_size]
     set via_m1 [rule $kit m1_via1_enc]
     set bus_w [snap_up $kit [expr {$via + 2 * [rule $kit m2_via1_enc]}]]
-    set bus_space [expr {max(0.2, [rule $kit m2_space])}]
+    set bus_space [expr {max([rule $kit bus_space], [rule $kit m2_space])}]
     set column_m1 [expr {$via + 2 * $via_m1}]
     set stub_w $column_m1
     set strap_w $column_m1
-    set strap_space 0.3
+    set strap_space [rule $kit strap_space]
+    set overhang [rule $kit bus_overhang]
 
     set gate_nets {}
     foreach net $gates { if {$net ni $gate_nets} { lappend gate_nets $net } }
@@ -41,15 +42,15 @@ proc ragcell::mos_rows {kit row} {
     set row_nets [list {*}$gate_nets {*}$bus_nets]
     set strap_count [expr {$rows > 1 ? [llength $row_nets] : 0}]
     set columns_left [expr {$strap_count + [llength $ties]}]
-    set strap_x0 [expr {-0.5 - $columns_left * ($strap_w + $strap_space)}]
+    set strap_x0 [expr {-[rule $kit strap_offset] - $columns_left * ($strap_w + $strap_space)}]
 
     # vertical stack of one row, relative to the bottom of its diffusion
-    set bus_top -0.4
+    set bus_top [expr {-[rule $kit bus_offset]}]
     set bus_bottom [expr {$bus_top - [llength $bus_nets] * ($bus_w + $bus_space) + $bus_space}]
     set pad_space [rule $kit [expr {[dict get $device polarity] eq "p" ? "poly_cont_pdiff" : "poly_cont_diff"}]]
     set pad_y0 [expr {$finger_w + $pad_space}]
     set pad_y1 [expr {$pad_y0 + $cont}]
-    set gate_bus_y0 [snap $kit [expr {$pad_y1 + $m1_enc + 0.4}]]
+    set gate_bus_y0 [snap $kit [expr {$pad_y1 + $m1_enc + [rule $kit gate_bus_offset]}]]
     set gate_buses [dict create]
     set index 0
     foreach net $gate_nets {
@@ -58,7 +59,7 @@ proc ragcell::mos_rows {kit row} {
         incr index
     }
     set gate_bus_top [lindex [dict get $gate_buses [lindex $gate_nets end]] 1]
-    set row_height [expr {$gate_bus_top - $bus_bottom + 0.5}]
+    set row_height [expr {$gate_bus_top - $bus_bottom + [rule $kit row_space]}]
 
     set gate_role [dict get $device gate]
     set diff_role [dict get $device diff]
@@ -81,8 +82,8 @@ proc ragcell::mos_rows {kit row} {
         lappend column_nets $source
 
         # buses of this row
-        set bus_x0 [expr {$strap_x0 - 0.2}]
-        set bus_x1 [expr {$row_length + 0.2}]
+        set bus_x0 [expr {$strap_x0 - $overhang}]
+        set bus_x1 [expr {$row_length + $overhang}]
         set index 0
         foreach net $bus_nets {
             set top [expr {$y + $bus_top - $index * ($bus_w + $bus_space)}]
@@ -279,9 +280,10 @@ proc ragcell::mos_enclose {kit device core guard well substrate} {
 # A metal1 pin on the left side of a tap ring whose inner edge is rect.
 proc ragcell::ring_pin {kit net inner} {
     set tap_w [rule $kit tap_width]
+    set reach [rule $kit ring_pin_reach]
     lassign $inner x0 y0 x1 y1
     set mid [expr {($y0 + $y1) / 2.0}]
-    set rect [list [expr {$x0 - $tap_w}] [expr {$mid - 0.15}] $x0 [expr {$mid + 0.15}]]
+    set rect [list [expr {$x0 - $tap_w}] [expr {$mid - $reach}] $x0 [expr {$mid + $reach}]]
     pin $kit m1 $net $rect
     return $rect
 }

@@ -2,6 +2,8 @@
 # The table is a dict, so it holds no comments. l_extract is what Magic adds
 # to a drawn resistor body to report the model's l; via sizes are Magic's
 # contact areas, the cut with its least enclosure.
+# The rules from bus_space on are our own layout choices rather than PDK
+# rules; doc/array.md says what each one sets.
 
 ragcell::kit_define sky130 {
     tech      sky130A
@@ -131,5 +133,14 @@ ragcell::kit_define sky130 {
         res_space        0.21
         res_diff_space   0.48
         pin_length       0.50
+        bus_space        0.20
+        bus_offset       0.40
+        bus_overhang     0.20
+        gate_bus_offset  0.40
+        row_space        0.50
+        strap_space      0.30
+        strap_offset     0.50
+        ring_pin_reach   0.15
+        guard_space      0.30
     }
 }
