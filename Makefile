@@ -24,7 +24,9 @@ build/%/cells.done: cells/%.tcl $(sources)
 	touch $@
 
 layout-checks: cells
-	$(PYTHON) checks/layout_checks.py build/sky130
+	@status=0; for kit in $(KITS); do \
+	    $(PYTHON) checks/layout_checks.py build/$$kit || status=1; \
+	done; exit $$status
 
 signoff: cells layout-checks
 	signoff run signoff/prims_sky130.toml

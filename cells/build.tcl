@@ -62,6 +62,8 @@ proc write_cell {cell subcircuits} {
 
     set out [open [file join $outdir marks $cell.marks] w]
     puts $out "# $cell: written by cells/build.tcl from cells/$kit_name.tcl"
+    puts $out "kit $kit_name"
+    puts $out "implants"
     foreach entry [expr {[dict exists $marks $cell] ? [dict get $marks $cell] : {}}] {
         puts $out [join $entry " "]
     }

@@ -126,6 +126,12 @@ Findings from the built cells
      - With 10 um2 devices the threshold mismatch (8.2 and 12 mV um) gives a ratio sigma of 2.2 to 2.7% at gm/Id near 6 /V. Over 40 samples ``mn_mirror_bias`` reaches 9.08% (with 1.75% systematic from its 0.6 V drain step) and ``mp_mirror_load`` 9.47% (4.8% systematic, the TIA's own input offset), against 10%
      - None yet; every row holds. Larger units in the converter layout would restore margin, at the cost of gate capacitance on VBN and on the TIA's first pole
      - Rows ``mirror_mn_bias_mismatch`` and ``mirror_mp_load_mismatch`` in ``prims_sky130``; ``benches/mismatch_hand.tcl`` predicts both sigmas within 11%
+   * - R17
+     - A drawn NMOS array without its HV N implant passes every check
+     - minor
+     - The first review of ``mn_array_1_6`` deleted single shapes from its GDS and ran everything CI runs on each copy. With the hvntm shape (125/20) over the array's diffusion deleted, signoff's DRC, LVS, extraction and ratio rows and our layout checks all passed. The kit's KLayout deck tests hvntm enclosure only for diffusion inside n-well (its hvntm.3), and LVS finds the device from hvi, diffusion and poly. Magic writes hvntm from its own device layers, so the recipes cannot lose it, but a hand edit or a change of the technology file would reach silicon unseen
+     - An implant check in our layout checks, run on every cell: every gate under hvi, every HV NMOS diffusion inside hvntm by at least 0.185 um, every diffusion and tap under its own select implant and clear of the other
+     - ``tests/layout_checks.test`` (synthetic cases, and the review's case on the built ``mn_array_1_6`` with hvntm deleted by the test). The fault ``thin_oxide_nmos`` gives the NMOS entry of the kit table the thin-oxide layers and must fail the check. The Layout checks note lists every layer whose deletion still reaches no check
 
 Cases from the second review
 ----------------------------

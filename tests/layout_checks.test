@@ -486,6 +486,91 @@ namespace eval ::layout_checks {
         {pass mim_garbled mim_dummies VSS: *}
     } \n]
 
+    # implants
+
+    test layout_checks-implant-1 {an HV NMOS row with hvi, hvntm and its implants passes} -body {
+        lines implant_clean
+    } -match glob -result {pass implant_clean implants: 10 thick-oxide gate(s) under hvi; 1 HV NMOS diffusion(s)\
+        inside hvntm by at least 0.185 um; 1 p-tap and 0 n-tap piece(s) and every diffusion under its select implant}
+
+    test layout_checks-implant-2 {an HV NMOS row without hvntm fails} -body {
+        lines implant_no_hv_n
+    } -match glob -result {FAIL implant_no_hv_n implants: 1 of 1 HV NMOS diffusions lie partly or wholly outside hvntm,*}
+
+    test layout_checks-implant-3 {hvntm exactly 0.185 um round the diffusion passes} -body {
+        lines implant_hv_n_exact
+    } -match glob -result {pass implant_hv_n_exact implants: *inside hvntm by at least 0.185 um*}
+
+    test layout_checks-implant-4 {hvntm pulled back 0.01 um past 0.185 um on one side fails} -body {
+        lines implant_hv_n_past
+    } -match glob -result {FAIL implant_hv_n_past implants: hvntm encloses an HV NMOS diffusion by 0.175 um\
+        near (10.587, 1.000), under the 0.185 um required}
+
+    test layout_checks-implant-5 {of two short sides, the left one at 0.175 um is named} -body {
+        lines implant_hv_n_left_least
+    } -match glob -result {FAIL implant_hv_n_left_least implants: * by 0.175 um near (-0.088, 1.000),*}
+
+    test layout_checks-implant-6 {of two short sides, the right one at 0.175 um is named} -body {
+        lines implant_hv_n_right_least
+    } -match glob -result {FAIL implant_hv_n_right_least implants: * by 0.175 um near (10.587, 1.000),*}
+
+    test layout_checks-implant-7 {an NMOS row without hvi fails} -body {
+        lines implant_no_thick
+    } -match glob -result {FAIL implant_no_thick implants: 10 of 10 thick-oxide gates lie partly or wholly outside hvi,*}
+
+    test layout_checks-implant-8 {a PMOS mirror in its n-tap and p-tap rings with hvi passes} -body {
+        lines implant_pmos
+    } -match glob -result {pass implant_pmos implants: 20 thick-oxide gate(s) under hvi; 0 HV NMOS *;\
+        1 p-tap and 1 n-tap piece(s)*}
+
+    test layout_checks-implant-9 {a PMOS mirror without hvi fails} -body {
+        lines implant_pmos_no_thick
+    } -match glob -result {FAIL implant_pmos_no_thick implants: 20 of 20 thick-oxide gates lie * outside hvi,*}
+
+    test layout_checks-implant-10 {a p-tap ring under nsdm fails} -body {
+        lines implant_ptap_nsdm
+    } -match glob -result {FAIL implant_ptap_nsdm implants: 1 of 1 p-tap (outside n-well) pieces lie partly or\
+        wholly outside psdm, *; p-tap (outside n-well) lies under nsdm *}
+
+    test layout_checks-implant-11 {an n-tap ring under psdm fails} -body {
+        lines implant_ntap_psdm
+    } -match glob -result {FAIL implant_ntap_psdm implants: 1 of 1 n-tap (in n-well) pieces lie partly or\
+        wholly outside nsdm, *; n-tap (in n-well) lies under psdm *}
+
+    test layout_checks-implant-12 {an NMOS row without nsdm fails} -body {
+        lines implant_no_nsdm
+    } -match glob -result {FAIL implant_no_nsdm implants: 1 of 1 n-diffusion (outside n-well) pieces lie *outside nsdm,*}
+
+    test layout_checks-implant-13 {a missing GDS fails the implant check} -body {
+        lines implant_missing_gds
+    } -match glob -result "FAIL implant_missing_gds gds: no GDS file *\nFAIL implant_missing_gds implants: not checked*"
+
+    test layout_checks-implant-14 {a GDS of garbage bytes fails the implant check} -body {
+        lines implant_garbage_gds
+    } -match glob -result "FAIL implant_garbage_gds gds: cannot read *\nFAIL implant_garbage_gds implants: not checked*"
+
+    test layout_checks-implant-15 {a kit without a layer table fails, and so does the check} -body {
+        lines implant_nokit
+    } -match glob -result [join {
+        {FAIL implant_nokit marks: line 3: kit 'nokit' has no layer table (known: sky130)}
+        {FAIL implant_nokit implants: not checked: no kit}
+    } \n]
+
+    test layout_checks-implant-16 {a marks file without a kit line fails} -body {
+        lines implant_no_kit_line
+    } -match glob -result [join {
+        {FAIL implant_no_kit_line marks: no kit line, so the layer table is unknown}
+        {FAIL implant_no_kit_line implants: not checked: no kit}
+    } \n]
+
+    test layout_checks-implant-17 {a garbled implants mark and kit line fail} -body {
+        lines implant_garbled
+    } -match glob -result [join {
+        {FAIL implant_garbled marks: line 2: cannot parse 'implants hvntm': implants takes no arguments, got 1}
+        {FAIL implant_garbled marks: line 4: kit needs exactly one name, got 2 in 'kit sky130 sg'}
+        {FAIL implant_garbled implants: not checked: no kit}
+    } \n]
+
     # command line
 
     test layout_checks-command-1 {a folder with failures exits 1 after a closing count} -body {
@@ -597,6 +682,42 @@ namespace eval ::layout_checks {
         list $status [regexp -all -line {^FAIL } $output] \
             [regexp -all -line {^pass \S+ guard ring \S+ \S+ \S+ \S+ VSS: } $output]
     } -result [list 0 0 [llength [glob -nocomplain -directory [file join $built gds] *.gds]]]
+
+    test layout_checks-built-3 {every built cell passes the implant check, and every MOS cell has gates in it}\
+    -constraints builtCells -body {
+        lassign [run $check $built] status output
+        set missing {}
+        foreach gds [lsort [glob -nocomplain -directory [file join $built gds] *.gds]] {
+            set cell [file rootname [file tail $gds]]
+            if {![regexp -line "^pass $cell implants: (\\d+) thick-oxide gate\\(s\\) under hvi; (\\d+) HV NMOS" \
+                      $output - gates diffusions]} {
+                lappend missing "$cell (no pass)"
+                continue
+            }
+            if {[string match m?_* $cell] || $cell eq "dcpath"} {
+                if {$gates == 0} { lappend missing "$cell (no gates)" }
+                if {[string match mn_* $cell] && $diffusions == 0} { lappend missing "$cell (no HV NMOS)" }
+            }
+        }
+        set missing
+    } -result {}
+
+    # The first review's case: hvntm deleted from the drawn mn_array_1_6
+    # passed DRC, LVS, extraction and every other check.
+    test layout_checks-built-4 {mn_array_1_6 with its hvntm deleted fails the implant check} -constraints {
+        builtCells
+    } -setup {
+        set stripped [file join $scratch stripped]
+        file mkdir $stripped
+        set copy [file join $stripped mn_array_1_6.gds]
+        lassign [run [file join $root tests cases strip_layer.py] [file join $built gds mn_array_1_6.gds] \
+                     $copy 125 20] strip_status strip_output
+    } -body {
+        lassign [run $check --gds $copy --marks [file join $built marks mn_array_1_6.marks]] status output
+        list $strip_status $strip_output $status [regexp -all -line {^FAIL } $output] \
+            [regexp -line {^FAIL mn_array_1_6 implants: 1 of 1 HV NMOS diffusions lie partly or wholly outside hvntm,} \
+                 $output]
+    } -result {0 {removed 1 shape(s) of 125/20} 1 1 1}
 
     file delete -force $scratch
     unset -nocomplain folder_result

@@ -25,6 +25,8 @@ MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 CAPM = (89, 44)
+THICK_OXIDE = (75, 20)
+HV_N_IMPLANT = (125, 20)
 LI_LABEL = (67, 5)
 MET1_LABEL = (68, 5)
 MET2_LABEL = (69, 5)
@@ -64,6 +66,7 @@ class Sketch:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.marks = []
+        self.kit = "sky130"
 
     def box(self, spec, x0, y0, x1, y1):
         self.cell.shapes(self.layout.layer(*spec)).insert(db.DBox(x0, y0, x1, y1))
@@ -90,7 +93,10 @@ class Sketch:
         if gds:
             self.layout.write(str(folder / "gds" / f"{self.name}.gds"))
         if marks:
+            # The kit line goes last, so the marks keep their line numbers.
             lines = [f"# {self.name}: synthetic case from tests/cases/make_layout_cases.py", *self.marks]
+            if self.kit is not None:
+                lines.append(f"kit {self.kit}")
             (folder / "marks" / f"{self.name}.marks").write_text("\n".join(lines) + "\n")
 
 
@@ -413,6 +419,36 @@ def mim_case(name, sites, marks, **array):
     return sketch
 
 
+# Implants: an HV NMOS row in a p-tap ring, and the PMOS mirror
+HV_N_ENCLOSURE = 0.185
+IMPLANT_ROW = ["D1", "D2", "D2", "D1"]
+IMPLANT_ROW_LENGTH = (2 * len(IMPLANT_ROW) + 2) * PITCH + SD
+
+
+def implant_case(name, hv_n=(0.25, 0.25, 0.25, 0.25), thick=True, ring_implant=PSDM):
+    """hv_n: the HV N implant's enclosure of the row's diffusion on the left,
+    bottom, right and top, or None for no implant."""
+    sketch = Sketch(name)
+    mos_row(sketch, 0.0, IMPLANT_ROW, implant=NSDM)
+    length = IMPLANT_ROW_LENGTH
+    if thick:
+        sketch.box(THICK_OXIDE, -0.5, -0.5, length + 0.5, ROW_WIDTH + 1.0)
+    if hv_n is not None:
+        left, bottom, right, top = hv_n
+        sketch.box(HV_N_IMPLANT, -left, -bottom, length + right, ROW_WIDTH + top)
+    tap_ring(sketch, inner=(-2.0, -3.0, length + 2.0, ROW_WIDTH + 2.5), implant=ring_implant)
+    sketch.mark("implants")
+    return sketch
+
+
+def implant_mirror_case(name, implant=NSDM, thick=True):
+    sketch = mirror_case(name, ["implants"], implant=implant)
+    if thick:
+        x0, y0, x1, y1 = MIRROR_RING_INNER
+        sketch.box(THICK_OXIDE, x0, y0, x1, y1)
+    return sketch
+
+
 # Cases
 
 def write_cases(folder):
@@ -593,6 +629,37 @@ def write_cases(folder):
     garbled = mim_case("mim_garbled", ringed(binary), [])
     garbled.marks = ["mim_centroid", "mim_centroid C1 C1", "mim_centroid C1 2x", "mim_dummies",
                      "mim_dummies VSS VDD", "mim_dummies 1x", "mim_dummies VSS"]
+    garbled.write(folder)
+
+    # implants
+    exact = (HV_N_ENCLOSURE,) * 4
+    implant_case("implant_clean").write(folder)
+    implant_case("implant_no_hv_n", hv_n=None).write(folder)
+    implant_case("implant_hv_n_exact", hv_n=exact).write(folder)
+    implant_case("implant_hv_n_past", hv_n=(0.185, 0.185, 0.175, 0.185)).write(folder)
+    implant_case("implant_hv_n_left_least", hv_n=(0.175, 0.185, 0.180, 0.185)).write(folder)
+    implant_case("implant_hv_n_right_least", hv_n=(0.180, 0.185, 0.175, 0.185)).write(folder)
+    implant_case("implant_no_thick", thick=False).write(folder)
+    implant_case("implant_ptap_nsdm", ring_implant=NSDM).write(folder)
+    no_select = implant_case("implant_no_nsdm")
+    no_select.cell.shapes(no_select.layout.layer(*NSDM)).clear()
+    no_select.write(folder)
+    implant_mirror_case("implant_pmos").write(folder)
+    implant_mirror_case("implant_pmos_no_thick", thick=False).write(folder)
+    implant_mirror_case("implant_ntap_psdm", implant=PSDM).write(folder)
+    implant_case("implant_missing_gds").write(folder, gds=False)
+    garbage = implant_case("implant_garbage_gds")
+    garbage.write(folder)
+    (folder / "gds" / "implant_garbage_gds.gds").write_bytes(bytes((index * 41 + 7) % 256 for index in range(512)))
+    other_kit = implant_case("implant_nokit")
+    other_kit.kit = "nokit"
+    other_kit.write(folder)
+    no_kit = implant_case("implant_no_kit_line")
+    no_kit.kit = None
+    no_kit.write(folder)
+    garbled = implant_case("implant_garbled")
+    garbled.marks = ["implants hvntm", "implants"]
+    garbled.kit = "sky130 sg"
     garbled.write(folder)
 
 

@@ -1,0 +1,1 @@
+"""Layout checks of ragcell cells, one module per check."""

@@ -57,6 +57,8 @@ A capacitor cell has its bottom-plate nets on metal2 at its lower edge, its top-
 
 A ladder cell has its taps as pins on metal2 at its edge, and VSS on its guard ring. `dcpath` has the pins IN, A, NW and VSS, and the probe nets n1 and n2 labelled in its top cell.
 
+Besides signoff's DRC, LVS and extraction, every cell passes our own layout checks: its guard rings, the shared centroid and end dummies of matched groups, and the implants of every device and tap. The layout checks note describes them and what a deleted layer reaches.
+
 ## The converter schematic
 
 `design/iv/sky130/iv_converter.spice` is the SKY130 I-V converter (`iv_converter`, pins VDD, VSS, IN and OUT), written directly in SPICE from nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1. It holds the TIA, the bias and the filtered reference, and uses `iv_buffer` (the bootstrap buffer), `iv_loop` (the DC-loop OTA) and the drawn `dcpath` netlist. The benches `op`, `ac`, `noise` and `tran` measure the specification's rows, and `buffer_stab` and `loop_gm` the blocks alone; `signoff/iv_sky130.toml` runs them on the schematic until the converter layout exists. The SKY130 converter schematic note gives the blocks, the operating-point check of the benches and the figures.
@@ -78,7 +80,7 @@ make check    # unit tests, the build, and signoff run on every configuration
 |---|---|
 | Magic 8.3 | draws the cells (`cells/build.tcl`), with the kit's magicrc from `$PDK_ROOT` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows over corners and Monte Carlo. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on `signoff/pending` |
-| KLayout Python (`$PYTHON_EXE`) | the project's own layout checks (`checks/layout_checks.py`): p-tap and n-tap guard rings, common centroid, end dummies of transistor rows and resistor rows, centroid and dummy ring of MIM arrays |
+| KLayout Python (`$PYTHON_EXE`) | the project's own layout checks (`checks/layout_checks.py`): p-tap and n-tap guard rings, common centroid, end dummies of transistor rows and resistor rows, centroid and dummy ring of MIM arrays, implant coverage of every cell, and the layer-by-layer XOR of two builds (`checks/gds_xor.py`) |
 | ngspice 45 | benches, through signoff, the hand-calculation comparisons and the studies |
 | tclsh with tcltest | unit tests (`tests/run.tcl`, last line `N passed, N failed`) |
 
