@@ -1,4 +1,4 @@
-iv_converter transimpedance and bandwidth over the six DC photocurrents
+iv_converter transimpedance and bandwidth over the twelve DC photocurrents
 Vdd vdd 0 {vdd}
 Vpd vpd 0 3.0
 Iin vpd in dc 10n ac 1
@@ -9,14 +9,14 @@ Xdut vdd 0 in out iv_converter
 .control
 set num_threads=1
 setplot const
-let gains = vector(6) * 0
-let bands = vector(6) * 0
-let found = vector(6) * 0
+let gains = vector(12) * 0
+let bands = vector(12) * 0
+let found = vector(12) * 0
 let settled = 0
 let tries = 0
 let missing = 0
 let k = 0
-foreach point 10n 100n 1u 10u 100u 300u
+foreach point 10n 30n 100n 300n 1u 3u 10u 30u 100u 150u 200u 300u
   * as in the op bench, each operating point is checked for a state that
   * breaks KCL and solved again with other gmin-stepping settings
   let const.settled = 0

@@ -16,7 +16,7 @@ Xdut g1 g2 d1 d2 s 0 mn_pair_tia
 
 .control
 set num_threads=1
-dc vstep -0.05 0.05 0.0005
+dc vstep -0.3 0.3 0.0005
 let unbalance = i(vdrain1) - i(vdrain2)
 meas dc offset when unbalance=0
 let offset_mv = 1000*offset

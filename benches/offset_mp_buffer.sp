@@ -17,7 +17,7 @@ Xdut g1 g2 d1 d2 s nw 0 mp_pair_buffer
 
 .control
 set num_threads=1
-dc vstep -0.05 0.05 0.0005
+dc vstep -0.3 0.3 0.0005
 let unbalance = i(vdrain1) - i(vdrain2)
 meas dc offset when unbalance=0
 let offset_mv = 1000*offset

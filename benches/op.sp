@@ -1,4 +1,4 @@
-iv_converter operating point over the six DC photocurrents
+iv_converter operating point over the twelve DC photocurrents
 Vdd vdd 0 {vdd}
 Vpd vpd 0 3.0
 Iin vpd in 10n
@@ -9,14 +9,14 @@ Xdut vdd 0 in out iv_converter
 .control
 set num_threads=1
 setplot const
-let outs = vector(6) * 0
-let supplies = vector(6) * 0
-let tracks = vector(6) * 0
+let outs = vector(12) * 0
+let supplies = vector(12) * 0
+let tracks = vector(12) * 0
 let missing = 0
 let settled = 0
 let tries = 0
 let k = 0
-foreach point 10n 100n 1u 10u 100u 300u
+foreach point 10n 30n 100n 300n 1u 3u 10u 30u 100u 150u 200u 300u
 
   * ngspice can report convergence on a state that breaks KCL (a node past
   * the rails, or VREF off its divider while its filter carries no DC), so

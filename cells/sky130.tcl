@@ -49,6 +49,7 @@ foreach {cell parameters} $ladders {
     set space [ragcell::rule $kit res_diff_space]
     mark $cell guard {*}[lmap value [dict get $layout bbox] {format %.3f $value}] VSS
     mark $cell resistor_dummies
+    mark $cell resistor_heads
     ragcell::guard $kit -around [dict get $layout bbox] -space $space -pin VSS
     write_cell $cell [list [list $cell [dict get $netlist ports] [dict get $netlist lines]]]
 }
@@ -61,6 +62,7 @@ mark dcpath guard {*}[lmap value [dict get $path bbox] {format %.3f $value}] VSS
 mark dcpath centroid n1 n2
 mark dcpath dummies A
 mark dcpath resistor_dummies
+mark dcpath resistor_heads
 write_cell dcpath [dict get $path netlist]
 
 # Current mirrors; the first device is the diode-connected reference.

@@ -7,6 +7,7 @@ from pathlib import Path
 from layoutcheck.devices import Extraction, check_centroid, check_dummies
 from layoutcheck.geometry import load_layout
 from layoutcheck.guard import check_guard
+from layoutcheck.heads import check_resistor_heads
 from layoutcheck.implants import check_implants
 from layoutcheck.marks import read_marks
 from layoutcheck.mim import MimArray, check_mim_centroid, check_mim_dummies
@@ -44,6 +45,8 @@ class Cell:
             return check_implants(layout, top, kit)
         if mark.kind == "resistor_dummies":
             return check_resistor_dummies(layout, top, kit)
+        if mark.kind == "resistor_heads":
+            return check_resistor_heads(layout, top, kit)
         if mark.kind in ("mim_centroid", "mim_dummies"):
             if self.mims is None:
                 self.mims = MimArray(layout, top, kit)

@@ -94,8 +94,8 @@ Findings from the built cells
      - ngspice applies no temperature coefficient to the kit's res_xhigh_po
      - serious
      - The model writes the body as r = {expression of the voltage across it}, and ngspice applies the card's tc1 (-2.47e-3 per K) and tc2 to no such resistor. One 20 kOhm unit reads 19958 Ohm at -40 C and 19950 Ohm at 85 C, where the card gives +17% and -14%. The -40 and 85 C corners therefore see no change in R1, R2, R3 or Rf. The plan's 0.785 for res_xhigh_po low at 85 C (R5) can only come from the card
-     - Temperature enters res_xhigh_po by hand: ``design/studies/res_tc.tcl`` scales the sheet resistance by the card's coefficients in a copy of the kit's parameter file and reruns a bench. Rf must be sized from the card's value at 85 C, not from the ff_85 corner run
-     - The path drop at 300 uA with the card's coefficient (DC path cell, Temperature coefficient): ss_m40 1.635 V on the schematic against 1.560 V as modelled, inside the 1.75 V of ``path_drop``. The same correction for Rf: ``tclsh design/studies/rf_value.tcl`` gives 118.3 kOhm at ff_85 against 135.9 kOhm as modelled, and tz_midband stays about 1.2 dB above its limit with it (see R5). The rows themselves still cannot see the coefficient
+     - A project include, ``design/iv/sky130/res_xhigh_po_tc.spice``, that both SKY130 configurations load with ``[spice] include``. It redefines the sheet-resistance function the body calls as the corner's own level times the card's 1 + tc1 dT + tc2 dT^2, and passes the deck's temperature in. The hand studies (``res_tc.tcl``, ``rf_value.tcl``) stay as the comparison
+     - ``tests/res_tc.test``: two unit sizes at three resistor corners and three temperatures read the card within 0.5% with the include (within 0.002%) and miss it by 14 to 17% without, and a mismatch draw is unchanged (res_tc note). With the include the rows see the coefficient: tz_midband at ff_85 reads 101.24 dBOhm and bandwidth at ss_m40 3.29 MHz, as the hand figures said, and the extracted path drop at ss_m40 1.644 V against 1.75 V (res_tc note, scratch runs at 617ab92). The include relies on ngspice 45's handling of GAUSS, .func and alterparam, and on the kit's corner files moving sw_m1_dw with the sheet resistance; the test fails if either changes
    * - R12
      - ngspice reports converged operating points of the converter that break KCL
      - serious
@@ -132,6 +132,36 @@ Findings from the built cells
      - The first review of ``mn_array_1_6`` deleted single shapes from its GDS and ran everything CI runs on each copy. With the hvntm shape (125/20) over the array's diffusion deleted, signoff's DRC, LVS, extraction and ratio rows and our layout checks all passed. The kit's KLayout deck tests hvntm enclosure only for diffusion inside n-well (its hvntm.3), and LVS finds the device from hvi, diffusion and poly. Magic writes hvntm from its own device layers, so the recipes cannot lose it, but a hand edit or a change of the technology file would reach silicon unseen
      - An implant check in our layout checks, run on every cell: every gate under hvi, every HV NMOS diffusion inside hvntm by at least 0.185 um, every diffusion and tap under its own select implant and clear of the other
      - ``tests/layout_checks.test`` (synthetic cases, and the review's case on the built ``mn_array_1_6`` with hvntm deleted by the test). The fault ``thin_oxide_nmos`` gives the NMOS entry of the kit table the thin-oxide layers and must fail the check. The Layout checks note lists every layer whose deletion still reaches no check
+   * - R18
+     - A res_xhigh_po head without its licon passes every check
+     - minor
+     - A second review deleted single shapes from the built ``dcpath`` and ``ladder_path`` and ran everything CI runs on each copy. With one head licon deleted, DRC, LVS, extraction, every row and our layout checks passed, and the extracted netlists were byte-identical, because Magic reads a poly head under urpm back as contacted whether or not a licon is drawn. In silicon that strip is open: R1 opens, or R3 falls to 39 units. Magic writes the licon from its own head contact, so the recipes cannot lose it, but a hand edit would reach silicon unseen
+     - A head check in our layout checks (mark ``resistor_heads``, written for the three ladder cells and ``dcpath``): every poly head beside a resistor body holds a licon wholly inside it and under li, and every piece of li over the head is the one on that licon
+     - ``tests/layout_checks.test`` (synthetic cases, among them a licon one 5 nm step past the head's edge and one step inside, and the review's case on the built ``ladder_path`` with one head licon deleted by the test). A built-cell test requires the mark on every cell whose netlist names res_xhigh_po and two heads for each resistor. The fault ``head_no_licon`` draws one head as bare poly under li and must fail the check
+   * - R19
+     - The path row sees an open R1 only at 300 uA
+     - serious
+     - ``path_drop`` judges the drop at 300 uA, where R1 carries about 1 uA. With R1 open the drop at tt_27 goes from 10 to 402 mV at 10 nA and from 100 to 534 mV at 100 nA, while the drop at 300 uA moves by -4 mV and the row passes. The path's Req at 10 nA (drop over current) rises from 1 to 40 MOhm
+     - Rows ``path_drop_10n`` (20 mV) and ``path_drop_100n`` (200 mV) on the extracted ``dcpath`` at every corner, with twins over 40 mismatch samples. Each limit is R1 times the current with R1 at res high and the card's -40 C coefficient (1.36 MOhm), plus about 45% for mismatch and extraction
+     - The fault ``open_r1`` leaves the ladder's last tap (A) unconnected in layout and netlist alike, so LVS passes, and must fail ``path_drop_10n``; ``open_r1_100n`` plants the same patch against ``path_drop_100n``. Figures and the run in the DC path cell's note
+   * - R20
+     - One side of the isolated well's body ring can go missing unseen
+     - minor
+     - With the tap or the psdm of one side of an array's p-tap ring in deep n-well deleted, everything CI runs passed, because the other three sides still tie the well to A. The guard check refuses a tap in deep n-well as a guard ring by design, so no check looked at this ring. The psdm case is now also failed by the implant check
+     - A body ring kind in the guard mark (``guard body x0 y0 x1 y1 A``): a closed p-tap ring inside deep n-well and clear of n-well, strapped like a guard ring and on A. ``ragcell::array`` returns the ring in its ``rings`` list, so the four arrays and ``dcpath`` carry the mark; their GDS is unchanged (``checks/gds_xor.py`` against the build before)
+     - ``tests/layout_checks.test`` (synthetic cases, and the built ``mn_array_1_6`` without one side's tap and ``dcpath`` without one side's psdm, both deleted by the test). The fault ``body_ring_side`` erases one side of the ring in ``ragcell::array`` and must fail the check
+   * - R21
+     - Six DC points miss the buffer's hand-over
+     - serious
+     - The op and ac benches sampled 10 nA to 300 uA at one point a decade plus 300 uA. The buffer hands its tail current from the PMOS to the NMOS pair between 100 and 300 uA, where the gain moves under mismatch. A sample drawn with seed 19 at ff_85 read a tz change of 0.39 dB over the six points and 0.59 dB at 200 uA
+     - op and ac at 10, 30, 100 and 300 nA, 1, 3, 10, 30 and 100 uA, and 150, 200 and 300 uA, with tz_change, bandwidth, dc_shift and supply taken over all twelve, as the locked rows now say
+     - ``tests/converter_bench.test``: stand-ins whose transimpedance changes by 1.51 dB at 200 uA alone, or whose OUT moves 150.5 mV at 150 uA alone, must fail; the six-point deck read 0 dB on the first. Figures in the converter schematic note
+   * - R22
+     - buffer_stab benched the buffer at guessed levels of G, and judged two points
+     - minor
+     - The bench held G at levels read at tt_27, 0.55 V at 300 uA, where the converter sits at 0.64 to 0.86 V over the corners. pm_min and bw_min took only 10 nA and 300 uA, so the hand-over at ff_85 was never benched
+     - The deck solves the whole converter at the same corner first, with the buffer's circuits off, and benches the buffer at the G it settles to, at 10 nA and at 30, 100, 150, 200 and 300 uA. pm_min and bw_min_mhz are the least over all six
+     - ``tests/buffer_stab.test`` (stand-ins with the least margin and the least bandwidth at either end, a point without a 0 dB crossing, and a converter that never settles). At the nine corners the least margin is 73.5 degrees at ff_85 and the least bandwidth 82.8 MHz at ss_85, against 55 degrees and 50 MHz (``signoff run signoff/iv_sky130.toml`` with the twelve points and the temperature include, on the commit that adds them)
 
 Cases from the second review
 ----------------------------

@@ -172,7 +172,7 @@ proc ragcell::array {kit args} {
     dict set pins $well [ring_pin $kit $well $ntap_inner]
 
     return [dict create name $name bbox $nwell_outer core $core ports [list $gate {*}$drains $source $well] \
-                pins $pins rings [list [list ntap $nwell_inner $well]] \
+                pins $pins rings [list [list ntap $nwell_inner $well] [list body $core $source]] \
                 placement $placement]
 }
 

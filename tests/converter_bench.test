@@ -8,7 +8,7 @@ source [file join $root benches ratio_run.tcl]
 
 set converter_cases [file join $root tests cases]
 set converter_folder [file join $root build converter_tests]
-set points {10n 100n 1u 10u 100u 300u}
+set points {10n 30n 100n 300n 1u 3u 10u 30u 100u 150u 200u 300u}
 
 # blocks of a table, each as its kind and a dict of its keys
 proc table_blocks {file} {
@@ -99,6 +99,20 @@ proc standin_pwl {name element} {
     regexp -all -inline {[-+0-9.e]+} $corners
 }
 
+# a stand-in's control value at a DC point: the photocurrent in units of 10 nA
+proc photocurrent_units {point} {
+    expr {[string map {n e-9 u e-6} $point] / 1e-8}
+}
+
+# linear interpolation in the corners of a pwl, as ngspice does
+proc pwl_at {corners x} {
+    foreach {x0 y0} [lrange $corners 0 end-2] {x1 y1} [lrange $corners 2 end] {
+        if {$x1 eq ""} break
+        if {$x >= $x0 && $x <= $x1} { return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}] }
+    }
+    error "$x lies outside the pwl corners $corners"
+}
+
 # upper -3 dB point of a single pole against its 40 kHz value, in MHz
 proc pole_edge {pole} {
     expr {$pole * sqrt(10 ** 0.3 * (1 + (40e3 / $pole) ** 2) - 1) / 1e6}
@@ -113,6 +127,7 @@ if {![info exists converter_results]} {
         noise inside noise past noise edge
         op past_early op past_late op inside_early op inside_late
         op wrong_cell ac wrong_cell tran garbled
+        op past_handover ac past_handover
         op unsettled ac unsettled noise unsettled tran unsettled
     }]
 }
@@ -212,14 +227,28 @@ foreach {case point value passes} {
 test ac-pole-hand {every bw point reads the -3 dB edge of its single pole within 0.1%} -body {
     set bad {}
     foreach case {past_early past_late inside_early inside_late} {
-        foreach {control pole} [standin_pwl ac_$case Bpole] point $points {
+        set corners [standin_pwl ac_$case Bpole]
+        foreach point $points {
             set edge [converter_figure ac $case bw_$point]
-            set hand [pole_edge $pole]
+            set hand [pole_edge [pwl_at $corners [photocurrent_units $point]]]
             if {$edge eq "" || abs($edge / $hand - 1) > 1e-3} { lappend bad "$case $point $edge $hand" }
         }
     }
     return $bad
 } -result {}
+
+# The second review's sample 19 at ff_85 read 0.39 dB over the six points of
+# the first sweep and 0.59 dB at 200 uA, which that sweep never sampled.
+test ac-change-handover {tz_change sees -1.51 dB at 200 uA, between the points of the first sweep} -body {
+    set change [converter_figure ac past_handover tz_change_db]
+    list [format %.2f $change] [format %.2f [converter_figure ac past_handover tz_200u]] \
+        [expr {$change <= $change_max}]
+} -result {1.51 98.59 0}
+
+test op-shift-handover {dc_shift sees +150.5 mV at 150 uA, between the points of the first sweep} -body {
+    set shift [converter_figure op past_handover dc_shift_mv]
+    list [format %.1f $shift] [expr {$shift <= $shift_max}]
+} -result {150.5 0}
 
 test ac-wide {R6: a response that never falls 3 dB still gives tz_db and tz_change_db, and no bandwidth} -body {
     set result [dict get $converter_results ac wide]
@@ -228,14 +257,14 @@ test ac-wide {R6: a response that never falls 3 dB still gives tz_db and tz_chan
         [format %.2f [ratio::figure $result tz_change_db]] $bands
 } -result {0 {} 100.10 0.70 {}}
 
-# vector(6) holds 0 to 5, so bands and found must be cleared; before they
+# vector(12) holds 0 to 11, so bands and found must be cleared; before they
 # were, a point without a -3 dB edge kept its index as found and as bandwidth
 test ac-wide-late {a response that never falls 3 dB at 300 uA alone gives no bw_mhz} -body {
     set result [dict get $converter_results ac wide_late]
     set edges {}
     foreach point $points { lappend edges [expr {[ratio::figure $result bw_$point] ne ""}] }
     list $edges [ratio::figure $result bw_mhz]
-} -result {{1 1 1 1 1 0} {}}
+} -result {{1 1 1 1 1 1 1 1 1 1 1 0} {}}
 
 # noise
 

@@ -228,6 +228,75 @@ namespace eval ::layout_checks {
     } -match glob -result {pass guard_ntap_dnwell guard ring ntap 0.000 0.000 10.000 8.000 NW:\
         closed n-tap ring inside n-well*, on a net labelled NW}
 
+    # body tie ring of the isolated p-well
+
+    test layout_checks-body-1 {a closed, strapped p-tap ring on A inside deep n-well passes} -body {
+        lines body_ring
+    } -result {pass body_ring guard ring body 0.000 0.000 10.000 8.000 A: closed p-tap ring inside deep n-well,\
+        strapped on li and metal1, licon and mcon cuts at most 2.00 um apart, on a net labelled A}
+
+    test layout_checks-body-2 {a ring without the tap of one side fails} -body {
+        lines body_no_tap_side
+    } -result {FAIL body_no_tap_side guard ring body 0.000 0.000 10.000 8.000 A: no body ring:\
+        no closed ring of p-tap inside deep n-well encloses 0.000 0.000 10.000 8.000}
+
+    test layout_checks-body-3 {a ring without the psdm of one side fails} -body {
+        lines body_no_psdm_side
+    } -result {FAIL body_no_psdm_side guard ring body 0.000 0.000 10.000 8.000 A: no body ring:\
+        no closed ring of p-tap inside deep n-well encloses 0.000 0.000 10.000 8.000}
+
+    test layout_checks-body-4 {a ring with no licon cuts along one side fails} -body {
+        lines body_no_licon_side
+    } -match glob -result {FAIL body_no_licon_side guard ring body * A: guard ring: no licon cuts on the ring's right side}
+
+    test layout_checks-body-5 {a ring with no mcon cuts along one side fails} -body {
+        lines body_no_mcon_side
+    } -match glob -result {FAIL body_no_mcon_side guard ring body * A: guard ring: no mcon cuts on the ring's left side}
+
+    test layout_checks-body-6 {licon cuts 2.01 um apart fail} -body {
+        lines body_gap_over
+    } -match glob -result {FAIL body_gap_over guard ring body * A: guard ring: licon cuts are 2.010 um apart near (4.005, -0.445)*}
+
+    test layout_checks-body-7 {licon cuts 1.99 um apart pass} -body {
+        lines body_gap_under
+    } -match glob -result {pass body_gap_under guard ring body * A: closed p-tap ring inside deep n-well*}
+
+    test layout_checks-body-8 {of two gaps, the wider at the bottom is named} -body {
+        lines body_gaps_bottom_wider
+    } -match glob -result {FAIL body_gaps_bottom_wider guard ring body * A: guard ring:\
+        licon cuts are 2.050 um apart near (4.025, -0.445)*}
+
+    test layout_checks-body-9 {of two gaps, the wider on the left is named} -body {
+        lines body_gaps_left_wider
+    } -match glob -result {FAIL body_gaps_left_wider guard ring body * A: guard ring:\
+        licon cuts are 2.050 um apart near (-0.445, 4.025)*}
+
+    test layout_checks-body-10 {a body ring labelled with another net fails} -body {
+        lines body_other_label
+    } -match glob -result {FAIL body_other_label guard ring body * A: guard ring: the ring's net is labelled VSS, not A}
+
+    test layout_checks-body-11 {a p-tap ring outside deep n-well is no body ring} -body {
+        lines body_no_deep_well
+    } -result {FAIL body_no_deep_well guard ring body 0.000 0.000 10.000 8.000 A: no body ring:\
+        the cell has no p-tap (tap under psdm) inside deep n-well and outside n-well}
+
+    test layout_checks-body-12 {a p-tap ring under n-well is no body ring} -body {
+        lines body_under_nwell
+    } -match glob -result {FAIL body_under_nwell guard ring body * A: no body ring: the cell has no p-tap *}
+
+    test layout_checks-body-13 {a body mark without its GDS fails} -body {
+        lines body_missing_gds
+    } -match glob -result "FAIL body_missing_gds gds: no GDS file *\nFAIL body_missing_gds guard ring body *: not checked*"
+
+    test layout_checks-body-14 {every garbled body mark fails, and the good line still runs} -body {
+        lines body_garbled
+    } -match glob -result [join {
+        {FAIL body_garbled marks: line 2: cannot parse 'guard body 0 0 10 A': guard coordinates * are not all numbers}
+        {FAIL body_garbled marks: line 3: cannot parse 'guard bodies 0 0 10 8 A': guard tap kind 'bodies' is not*}
+        {FAIL body_garbled marks: line 4: cannot parse 'guard body ntap 0 0 10 8 A': guard needs *}
+        {pass body_garbled guard ring body 0.000 0.000 10.000 8.000 A: *}
+    } \n]
+
     # files and marks
 
     test layout_checks-files-1 {a marks file without its GDS fails, and so does its check} -body {
@@ -373,6 +442,60 @@ namespace eval ::layout_checks {
     test layout_checks-resistor-9 {the mark takes no arguments} -body {
         lines resistor_garbled
     } -match glob -result {FAIL resistor_garbled marks: line 2: cannot parse 'resistor_dummies A'*}
+
+    # resistor heads
+
+    test layout_checks-heads-1 {a ladder row with a licon in every head under its li passes} -body {
+        lines heads_clean
+    } -result {pass heads_clean resistor_heads: 10 resistor heads beside 5 bodies, each with a licon inside it\
+        under the li that straps it}
+
+    test layout_checks-heads-2 {a head without its licon fails} -body {
+        lines heads_bare
+    } -result {FAIL heads_bare resistor_heads: 1 of 10 resistor heads have no licon inside them, one near (1.245, 1.040)}
+
+    test layout_checks-heads-3 {two heads without their licons are both counted} -body {
+        lines heads_two_bare
+    } -result {FAIL heads_two_bare resistor_heads: 2 of 10 resistor heads have no licon inside them, one near (1.245, 1.040)}
+
+    test layout_checks-heads-4 {a bottom head's licon one 5 nm step into the body fails} -body {
+        lines heads_past_bottom
+    } -result {FAIL heads_past_bottom resistor_heads: 1 of 10 resistor heads have a licon across their edge\
+        and none wholly inside, one near (1.245, 1.040)}
+
+    test layout_checks-heads-5 {a top head's licon one 5 nm step into the body fails} -body {
+        lines heads_past_top
+    } -result {FAIL heads_past_top resistor_heads: 1 of 10 resistor heads have a licon across their edge\
+        and none wholly inside, one near (2.145, 7.280)}
+
+    test layout_checks-heads-6 {a bottom head's licon one 5 nm step inside its edge passes} -body {
+        lines heads_inside_bottom
+    } -match glob -result {pass heads_inside_bottom resistor_heads: 10 resistor heads *}
+
+    test layout_checks-heads-7 {a top head's licon one 5 nm step inside its edge passes} -body {
+        lines heads_inside_top
+    } -match glob -result {pass heads_inside_top resistor_heads: 10 resistor heads *}
+
+    test layout_checks-heads-8 {a head whose licon has no li over it fails} -body {
+        lines heads_no_li
+    } -result {FAIL heads_no_li resistor_heads: 1 of 2 resistor heads have no li over their licon, one near (0.345, 7.280)}
+
+    test layout_checks-heads-9 {li over a head apart from the li on its licon fails} -body {
+        lines heads_split_li
+    } -result {FAIL heads_split_li resistor_heads: 1 of 2 resistor heads have li over them that is not the li on\
+        their licon, one near (0.345, 1.040)}
+
+    test layout_checks-heads-10 {a cell with no resistor body fails} -body {
+        lines heads_none
+    } -match glob -result {FAIL heads_none resistor_heads: no poly resistor body*}
+
+    test layout_checks-heads-11 {a heads mark without its GDS fails} -body {
+        lines heads_missing_gds
+    } -match glob -result "FAIL heads_missing_gds gds: no GDS file *\nFAIL heads_missing_gds resistor_heads: not checked*"
+
+    test layout_checks-heads-12 {the mark takes no arguments} -body {
+        lines heads_garbled
+    } -result {FAIL heads_garbled marks: line 2: cannot parse 'resistor_heads 10': resistor_heads takes no arguments, got 1}
 
     # MIM centroid
 
@@ -718,6 +841,98 @@ namespace eval ::layout_checks {
             [regexp -line {^FAIL mn_array_1_6 implants: 1 of 1 HV NMOS diffusions lie partly or wholly outside hvntm,} \
                  $output]
     } -result {0 {removed 1 shape(s) of 125/20} 1 1 1}
+
+    # Copies a built GDS into the scratch folder without the one shape of a
+    # layer over a point; returns the copy and what the helper said.
+    proc drop_built {cell layer datatype x y} {
+        variable root
+        variable built
+        variable scratch
+        set folder [file join $scratch dropped_${layer}_$datatype]
+        file mkdir $folder
+        set copy [file join $folder $cell.gds]
+        lassign [run [file join $root tests cases drop_shape.py] [file join $built gds $cell.gds] $copy \
+                     $layer $datatype $x $y] status output
+        return [list $copy $status $output]
+    }
+
+    test layout_checks-built-5 {every built cell with res_xhigh_po passes the head check, on two heads a resistor}\
+    -constraints builtCells -body {
+        lassign [run $check $built] status output
+        set checked {}
+        set missing {}
+        foreach spice [lsort [glob -nocomplain -directory [file join $built spice] *.spice]] {
+            set cell [file rootname [file tail $spice]]
+            set channel [open $spice]
+            set resistors [regexp -all -line {^X\S+ .* sky130_fd_pr__res_xhigh_po\S* } [read $channel]]
+            close $channel
+            if {!$resistors} continue
+            lappend checked $cell
+            set channel [open [file join $built marks $cell.marks]]
+            set marked [regexp -line {^resistor_heads$} [read $channel]]
+            close $channel
+            if {!$marked} { lappend missing "$cell (no mark)"; continue }
+            if {![regexp -line "^pass $cell resistor_heads: (\\d+) resistor heads " $output - heads]} {
+                lappend missing "$cell (no pass)"
+            } elseif {$heads != 2 * $resistors} {
+                lappend missing "$cell ($heads heads, $resistors resistors)"
+            }
+        }
+        list $checked $missing
+    } -result {{dcpath ladder_1_2_4 ladder_path ladder_tap8} {}}
+
+    # The second review's case: a res_xhigh_po head without its licon
+    # passed DRC, LVS, extraction and every row, because Magic reads the
+    # head back as contacted.
+    test layout_checks-built-6 {ladder_path with one head licon deleted fails the head check} -constraints {
+        builtCells
+    } -setup {
+        # the licon of R1's first strip in the upper row, bottom head
+        lassign [drop_built ladder_path 66 44 1.245 11.8] copy drop_status drop_output
+    } -body {
+        lassign [run $check --gds $copy --marks [file join $built marks ladder_path.marks]] status output
+        list $drop_status $drop_output $status [regexp -all -line {^FAIL } $output] \
+            [regexp -line {^FAIL ladder_path resistor_heads: 1 of 196 resistor heads have no licon inside them,} $output]
+    } -result {0 {removed 1 shape of 66/44 at (1.245, 11.8)} 1 1 1}
+
+    test layout_checks-built-7 {every built array and dcpath passes its body ring on A} -constraints {
+        builtCells
+    } -body {
+        lassign [run $check $built] status output
+        set missing {}
+        foreach gds [lsort [glob -nocomplain -directory [file join $built gds] *.gds]] {
+            set cell [file rootname [file tail $gds]]
+            if {![string match mn_array_* $cell] && $cell ne "dcpath"} continue
+            if {![regexp -line "^pass $cell guard ring body \\S+ \\S+ \\S+ \\S+ A: closed p-tap ring inside deep n-well" \
+                      $output]} {
+                lappend missing $cell
+            }
+        }
+        list [regexp -all -line {^pass \S+ guard ring body } $output] $missing
+    } -result {5 {}}
+
+    # The review's third case: one side of the body ring deleted passed,
+    # since the other three sides still tie the well.
+    test layout_checks-built-8 {mn_array_1_6 without the tap of its body ring's right side fails} -constraints {
+        builtCells
+    } -setup {
+        lassign [drop_built mn_array_1_6 65 44 37.655 6.0] copy drop_status drop_output
+    } -body {
+        lassign [run $check --gds $copy --marks [file join $built marks mn_array_1_6.marks]] status output
+        list $drop_status $status [regexp -all -line {^FAIL } $output] \
+            [regexp -line {^FAIL mn_array_1_6 guard ring body [^:]* A: no body ring: no closed ring} $output]
+    } -result {0 1 1 1}
+
+    test layout_checks-built-9 {dcpath without the psdm of its body ring's right side fails} -constraints {
+        builtCells
+    } -setup {
+        lassign [drop_built dcpath 94 20 37.655 6.0] copy drop_status drop_output
+    } -body {
+        lassign [run $check --gds $copy --marks [file join $built marks dcpath.marks]] status output
+        list $drop_status $status [regexp -all -line {^FAIL } $output] \
+            [regexp -line {^FAIL dcpath guard ring body [^:]* A: no body ring: no closed ring} $output] \
+            [regexp -line {^FAIL dcpath implants: 1 of \d+ p-tap \(outside n-well\) pieces lie} $output]
+    } -result {0 1 2 1 1}
 
     file delete -force $scratch
     unset -nocomplain folder_result

@@ -33,7 +33,7 @@ foreach {bench cases} {
     mirror_mn_tail {mirror_tail_gain_11p01 mirror_tail_gain_10p99 mirror_tail_gain_8p99 mirror_tail_gain_9p01
                     mirror_tail_garbled mirror_wrong_cell}
     offset_mn_tia  {pair_tia_offset_5p01 pair_tia_offset_4p99 pair_tia_offset_m5p01 pair_tia_offset_60
-                    pair_tia_flat}
+                    pair_tia_offset_400 pair_tia_flat}
 } {
     foreach case $cases {
         dict set runs $case [ratio::start_bench [file join $root benches $bench.sp] \
@@ -81,6 +81,7 @@ foreach {case offset} {
     pair_tia_offset_5p01  5.01
     pair_tia_offset_4p99  4.99
     pair_tia_offset_m5p01 -5.01
+    pair_tia_offset_60    60
 } {
     set verdict [expr {abs($offset) > $offset_max ? "past" : "inside"}]
     test prims-offset-$case "a pair with $offset mV of offset lies $verdict the limit" -body {
@@ -90,7 +91,9 @@ foreach {case offset} {
     } -result [list [format %.3f $offset] [format %.3f [expr {abs($offset)}]] $verdict]
 }
 
-foreach case {pair_tia_offset_60 pair_tia_flat} {
+# The sweep reaches 0.3 V each way, so that a pair drawn 1:3 (the fault
+# pair_uneven, about 70 mV) reads a figure rather than voiding its runs.
+foreach case {pair_tia_offset_400 pair_tia_flat} {
     test prims-offset-$case "$case has no balance point in the sweep, so no figure and a failed run" -body {
         set result [dict get $results $case]
         list [ratio::figure $result vos_mv] [expr {[dict get $result code] != 0 || [llength [dict get $result errors]] > 0}]

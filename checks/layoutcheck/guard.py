@@ -16,6 +16,11 @@ def tap_implants(kit):
     return {"ptap": kit.psdm, "ntap": kit.nsdm}
 
 
+def implant_kind(tap):
+    """The select implant's tap kind: a body ring is p-tap."""
+    return "ntap" if tap == "ntap" else "ptap"
+
+
 def hole_encloses(polygon, box):
     area = db.Region(box)
     for hole in range(polygon.holes()):
@@ -61,6 +66,9 @@ def check_guard(layout, top, kit, tap, rectangle, pin=None):
     if tap == "ntap":
         rings, problem = ntap_rings(layout, top, kit, box, where)
         placed = "closed n-tap ring inside n-well"
+    elif tap == "body":
+        rings, problem = body_rings(layout, top, kit, box, where)
+        placed = "closed p-tap ring inside deep n-well"
     else:
         rings, problem = ptap_rings(layout, top, kit, box, where)
         placed = "closed p-tap ring outside n-well"
@@ -93,6 +101,20 @@ def ptap_rings(layout, top, kit, box, where):
     return rings, None
 
 
+def body_rings(layout, top, kit, box, where):
+    """Closed p-tap rings round box inside deep n-well and clear of n-well: the
+    body tie of an isolated p-well, or a problem saying why there are none."""
+    tap = drawn(layout, top, kit.tap) & drawn(layout, top, kit.psdm) & drawn(layout, top, kit.dnwell)
+    tap -= drawn(layout, top, kit.nwell)
+    if tap.is_empty():
+        return [], "no body ring: the cell has no p-tap (tap under psdm) inside deep n-well and outside n-well"
+    pieces = tap.merged()
+    rings = [polygon for polygon in pieces.each() if hole_encloses(polygon, box)]
+    if not rings:
+        return [], f"no body ring: no closed ring of p-tap inside deep n-well encloses {where}"
+    return rings, None
+
+
 def ntap_rings(layout, top, kit, box, where):
     """Closed n-tap rings round box, or a problem saying why there are none.
 
@@ -117,6 +139,7 @@ def other_ring_note(layout, top, kit, box, where, tap):
     so that an outer ring of the other kind is not blamed for the break.
     """
     implants = {name: drawn(layout, top, spec) for name, spec in tap_implants(kit).items()}
+    tap = implant_kind(tap)
     other = "ntap" if tap == "ptap" else "ptap"
     taps = drawn(layout, top, kit.tap)
     wanted = ((taps & implants[tap]) - implants[other]).merged()

@@ -7,8 +7,8 @@ from .kits import KITS
 
 NET_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
-# tap kinds a guard mark may name
-TAP_KINDS = ("ptap", "ntap")
+# tap kinds a guard mark may name; body is a p-tap ring inside deep n-well
+TAP_KINDS = ("ptap", "ntap", "body")
 
 
 class Mark:
@@ -36,11 +36,11 @@ def is_number(word):
 
 
 def parse_guard(words):
-    """guard [ptap|ntap] x0 y0 x1 y1 [PIN]; a mark without a tap kind is a p-tap mark."""
+    """guard [ptap|ntap|body] x0 y0 x1 y1 [PIN]; a mark without a tap kind is a p-tap mark."""
     tap = "ptap"
     if words and not is_number(words[0]):
         if words[0] not in TAP_KINDS:
-            raise ValueError(f"guard tap kind '{words[0]}' is not {' or '.join(TAP_KINDS)}")
+            raise ValueError(f"guard tap kind '{words[0]}' is not {', '.join(TAP_KINDS[:-1])} or {TAP_KINDS[-1]}")
         tap, words = words[0], words[1:]
     if len(words) not in (4, 5):
         raise ValueError(f"guard needs x0 y0 x1 y1 and an optional pin, got {len(words)} value(s)")
@@ -79,6 +79,12 @@ def parse_resistor_dummies(words):
     return words
 
 
+def parse_resistor_heads(words):
+    if words:
+        raise ValueError(f"resistor_heads takes no arguments, got {len(words)}")
+    return words
+
+
 def parse_mim_centroid(words):
     """mim_centroid NET [NET ...]"""
     if not words:
@@ -107,7 +113,8 @@ def parse_implants(words):
 
 
 PARSERS = {"guard": parse_guard, "centroid": parse_centroid, "dummies": parse_dummies,
-           "resistor_dummies": parse_resistor_dummies, "mim_centroid": parse_mim_centroid,
+           "resistor_dummies": parse_resistor_dummies, "resistor_heads": parse_resistor_heads,
+           "mim_centroid": parse_mim_centroid,
            "mim_dummies": parse_mim_dummies, "implants": parse_implants}
 
 

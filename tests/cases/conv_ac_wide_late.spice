@@ -6,7 +6,7 @@ Bsense sense VSS V = 1e8*i(Vhold)
 Rcontrol sense control 1g
 Ccontrol control VSS 1
 Bgain x VSS V = 1.5 + 101157.9*pow(10, pwl(v(control), 1,0, 10,0, 100,0, 1000,0, 10000,0, 30000,0)/20)*(i(Vhold) - 1e-8*v(control))
-Bpole VSS y I = 2*pi*1e-12*pwl(v(control), 1,3e6, 10,3e6, 100,3e6, 1000,3e6, 10000,3e6, 30000,5e9)*(v(x) - v(y))
+Bpole VSS y I = 2*pi*1e-12*pwl(v(control), 1,3e6, 10,3e6, 100,3e6, 1000,3e6, 10000,3e6, 20000,3e6, 30000,5e9)*(v(x) - v(y))
 Cpole y VSS 1p
 Eout OUT VSS y VSS 1
 * buffer nets held where the benches look for them

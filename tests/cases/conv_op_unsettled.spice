@@ -1,7 +1,7 @@
 * op stand-in that no bench may judge: 2 uA leaves VREF through its filter, which carries no DC in the converter
 .subckt iv_converter VDD VSS IN OUT
 Vhold IN VSS 1
-* the photocurrent in units of 10 nA, so the pwl corners are the six DC points
+* the photocurrent in units of 10 nA, so the pwl corners sit on DC points
 Bsense sense VSS V = 1e8*i(Vhold)
 Bout OUT VSS V = 1.5 + pwl(v(sense), 1,0, 10,0.1495, 100,0.1, 1000,0.05, 10000,0.04, 30000,0.06)
 Bsupply VDD VSS I = 1e-3*pwl(v(sense), 1,1.205, 10,1.1, 100,1.0, 1000,1.0, 10000,0.95, 30000,0.9)

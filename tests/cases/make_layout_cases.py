@@ -86,6 +86,16 @@ class Sketch:
             for piece in (db.Region(db.DBox(*side).to_itype(self.layout.dbu)) - removed).each():
                 self.cell.shapes(self.layout.layer(*spec)).insert(piece)
 
+    def remove(self, spec, x0, y0, x1, y1):
+        """Deletes the shapes of a layer that lie wholly inside the box."""
+        shapes = self.cell.shapes(self.layout.layer(*spec))
+        area = db.DBox(x0, y0, x1, y1).to_itype(self.layout.dbu)
+        doomed = [shape for shape in shapes.each() if shape.bbox().inside(area)]
+        if not doomed:
+            raise ValueError(f"{self.name}: no shape of {spec} inside {(x0, y0, x1, y1)}")
+        for shape in doomed:
+            shapes.erase(shape)
+
     def mark(self, line):
         self.marks.append(line)
 
@@ -336,6 +346,33 @@ def resistor_case(name, rows, marks=("resistor_dummies",), **row):
     return sketch
 
 
+def head_box(index, side="bottom"):
+    """The poly head of a strip in a resistor row at y = 0: poly outside the marker."""
+    x = index * STRIP_PITCH
+    if side == "bottom":
+        return x, 0.0, x + STRIP_WIDTH, STRIP_HEAD - 0.08
+    top = STRIP_HEAD + STRIP_BODY
+    return x, top + 0.08, x + STRIP_WIDTH, top + STRIP_HEAD
+
+
+def move_head_licon(sketch, index, side, step):
+    """Moves the licon of one head by step towards the body; resistor_row draws
+    it 2 um long, flush with the head's edge at the marker."""
+    x0, y0, x1, y1 = head_box(index, side)
+    sketch.remove(LICON, x0, y0, x1, y1)
+    low = y1 - 2.0 + step if side == "bottom" else y0 - step
+    sketch.box(LICON, x0 + 0.25, low, x0 + 0.44, low + 2.0)
+
+
+def heads_case(name, strips=None, marks=("resistor_heads",)):
+    sketch = Sketch(name)
+    if strips is not None:
+        resistor_row(sketch, 0.0, strips)
+    for line in marks:
+        sketch.mark(line)
+    return sketch
+
+
 # MIM arrays
 MIM_SIDE = 4.0
 MIM_PITCH = 6.0
@@ -416,6 +453,31 @@ def mim_case(name, sites, marks, **array):
     mim_array(sketch, sites, **array)
     for line in marks:
         sketch.mark(line)
+    return sketch
+
+
+# Body tie ring of an isolated p-well: a p-tap ring on A inside a deep n-well,
+# with the n-well ring over the deep n-well's edge as the arrays draw it
+DEEP_WELL = (-1.5, -1.5, 11.5, 9.5)
+DEEP_WELL_RING = (-1.2, -1.2, 11.2, 9.2)
+DEEP_WELL_RING_WIDTH = 0.8
+
+# right side of the ring's tap, and of its psdm
+BODY_TAP_RIGHT = (10.3, -0.3, 10.3 + TAP_WIDTH, 8.3)
+BODY_PSDM_RIGHT = (10.3 - IMPLANT_ENCLOSURE, -0.3 + IMPLANT_ENCLOSURE,
+                   10.3 + TAP_WIDTH + IMPLANT_ENCLOSURE, 8.3 - IMPLANT_ENCLOSURE)
+
+
+def body_case(name, deep=True, nwell_over=False, labels=(("A", MET1_LABEL),), **ring):
+    sketch = Sketch(name)
+    sketch.box(DIFF, 2.0, 2.0, 8.0, 6.0)
+    tap_ring(sketch, labels=labels, **ring)
+    if deep:
+        sketch.box(DNWELL, *DEEP_WELL)
+        sketch.ring(NWELL, DEEP_WELL_RING, DEEP_WELL_RING_WIDTH)
+    if nwell_over:
+        sketch.box(NWELL, *DEEP_WELL_RING)
+    sketch.mark(guard_line("A", "body"))
     return sketch
 
 
@@ -577,6 +639,65 @@ def write_cases(folder):
     resistor_case("resistor_short_row", [[("A", "A"), ("B", "B")]]).write(folder)
     resistor_case("resistor_none", []).write(folder)
     resistor_case("resistor_garbled", [ladder_strips()], marks=("resistor_dummies A",)).write(folder)
+
+    # resistor heads
+    heads_case("heads_clean", ladder_strips()).write(folder)
+    bare = heads_case("heads_bare", ladder_strips())
+    bare.remove(LICON, *head_box(1))
+    bare.write(folder)
+    two_bare = heads_case("heads_two_bare", ladder_strips())
+    two_bare.remove(LICON, *head_box(3, "top"))
+    two_bare.remove(LICON, *head_box(1))
+    two_bare.write(folder)
+
+    # The licons sit flush with the marker's edge, as Magic draws them; one
+    # 5 nm step past it crosses into the body.
+    for name, index, side, step in (("heads_past_bottom", 1, "bottom", 0.005), ("heads_past_top", 2, "top", 0.005),
+                                    ("heads_inside_bottom", 1, "bottom", -0.005),
+                                    ("heads_inside_top", 2, "top", -0.005)):
+        moved = heads_case(name, ladder_strips())
+        move_head_licon(moved, index, side, step)
+        moved.write(folder)
+
+    uncovered = heads_case("heads_no_li", [("A", "B")])
+    x0, y0, x1, y1 = head_box(0, "top")
+    uncovered.remove(LI, x0, y0 - 0.08, x1, y1)
+    uncovered.write(folder)
+    parted = heads_case("heads_split_li", [("A", "B")])
+    x0, y0, x1, y1 = head_box(0)
+    parted.remove(LI, x0, y0, x1, y1 + 0.08)
+    parted.box(LI, x0 + 0.17, y0, x0 + 0.52, y1 + 0.08)
+    parted.box(LI, x0 + 0.6, y0, x1, y1 + 0.08)
+    parted.write(folder)
+    heads_case("heads_none").write(folder)
+    heads_case("heads_missing_gds", ladder_strips()).write(folder, gds=False)
+    heads_case("heads_garbled", ladder_strips(), marks=("resistor_heads 10",)).write(folder)
+
+    # body tie ring
+    body_case("body_ring").write(folder)
+    no_tap = body_case("body_no_tap_side")
+    no_tap.remove(TAP, *BODY_TAP_RIGHT)
+    no_tap.write(folder)
+    no_psdm = body_case("body_no_psdm_side")
+    no_psdm.remove(PSDM, *BODY_PSDM_RIGHT)
+    no_psdm.write(folder)
+    body_case("body_no_licon_side", licon={"skip_side": "right"}).write(folder)
+    body_case("body_no_mcon_side", mcon={"skip_side": "left"}).write(folder)
+    body_case("body_gap_over", licon={"bottom_gap": 2.01}).write(folder)
+    body_case("body_gap_under", licon={"bottom_gap": 1.99}).write(folder)
+
+    # two gaps past the limit, the wider one on either side
+    body_case("body_gaps_bottom_wider", licon={"bottom_gap": 2.05, "left_gap": (3.0, 5.01)}).write(folder)
+    body_case("body_gaps_left_wider", licon={"bottom_gap": 2.01, "left_gap": (3.0, 5.05)}).write(folder)
+
+    body_case("body_other_label", labels=(("VSS", MET1_LABEL),)).write(folder)
+    body_case("body_no_deep_well", deep=False).write(folder)
+    body_case("body_under_nwell", nwell_over=True).write(folder)
+    body_case("body_missing_gds").write(folder, gds=False)
+    garbled = body_case("body_garbled")
+    garbled.marks = ["guard body 0 0 10 A", "guard bodies 0 0 10 8 A", "guard body ntap 0 0 10 8 A",
+                     guard_line("A", "body")]
+    garbled.write(folder)
 
     # MIM arrays: 1:2:4 on a common top plate T, and a bootstrap-style 3 x 4 of IN under G
     binary = [[(net, "T") for net in ("C3", "C3", "C2", "C1", "C2", "C3", "C3")]]

@@ -30,7 +30,8 @@ proc dc_sweep::bench_lines {} {
 
 # The bench's circuit with the photocurrent set by log10(I) on node x: one sweep in
 # 0.1 decade steps from 10 nA to 100 uA and one in five steps on to 300 uA, so that
-# every point of the op bench is a point of a sweep. A sweep point that breaks the
+# each of the six points compared here is a point of a sweep. The op bench's other
+# six points lie between them, off the 0.1 decade grid. A sweep point that breaks the
 # op bench's check is counted and left out; one of the six points must not break it.
 proc dc_sweep::sweep_lines {} {
     variable points

@@ -1,0 +1,17 @@
+* op stand-in: OUT flat at the six points of the old sweep, +150.5 mV at 150 uA alone
+.subckt iv_converter VDD VSS IN OUT
+Vhold IN VSS 1
+* the photocurrent in units of 10 nA, so the pwl corners sit on DC points
+Bsense sense VSS V = 1e8*i(Vhold)
+Bout OUT VSS V = 1.5 + pwl(v(sense), 1,0, 10,0, 100,0, 1000,0, 10000,0, 12500,0, 15000,0.1505, 17500,0, 30000,0)
+Bsupply VDD VSS I = 1e-3*pwl(v(sense), 1,1.195, 10,1.1, 100,1.0, 1000,1.0, 10000,0.95, 30000,0.9)
+Bgate G VSS V = 1.2
+Bsource A VSS V = 1.21
+Xref VREF VSS standin_ref
+.ends iv_converter
+
+* the reference divider tap and VREF that the benches compare
+.subckt standin_ref VREF VSS
+Vtap TAP VSS 2.2
+Rfilter TAP VREF 1meg
+.ends standin_ref

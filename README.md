@@ -57,7 +57,7 @@ A capacitor cell has its bottom-plate nets on metal2 at its lower edge, its top-
 
 A ladder cell has its taps as pins on metal2 at its edge, and VSS on its guard ring. `dcpath` has the pins IN, A, NW and VSS, and the probe nets n1 and n2 labelled in its top cell.
 
-Besides signoff's DRC, LVS and extraction, every cell passes our own layout checks: its guard rings, the shared centroid and end dummies of matched groups, and the implants of every device and tap. The layout checks note describes them and what a deleted layer reaches.
+Besides signoff's DRC, LVS and extraction, every cell passes our own layout checks: its guard rings and the body ring of an isolated well, the shared centroid and end dummies of matched groups, a licon in every resistor head, and the implants of every device and tap. The layout checks note describes them and what a deleted layer reaches.
 
 ## The converter schematic
 

@@ -40,7 +40,7 @@ The devices sit in a p-well isolated by deep n-well. A p-tap ring inside the wel
 
 ## Checks
 
-Besides signoff's DRC, LVS and extraction, `checks/layout_checks.py` reads each GDS with the marks that the recipe writes (`build/KIT/marks/CELL.marks`) and confirms the guard ring, the shared centroid of the drain groups, and the end dummies of every row. On the drawn cells every centroid distance is 0.0000 um against a limit of 0.01 um.
+Besides signoff's DRC, LVS and extraction, `checks/layout_checks.py` reads each GDS with the marks that the recipe writes (`build/KIT/marks/CELL.marks`) and confirms the guard ring, the body ring on A (mark `guard body`, from the ring that `ragcell::array` returns in its `rings` list), the shared centroid of the drain groups, and the end dummies of every row. On the drawn cells every centroid distance is 0.0000 um against a limit of 0.01 um.
 
 A change that should leave the drawing alone is proved by XOR. `tests/kit_lengths.test` extracts `ragcell/`, `cells/` and `design/iv/dcpath.tcl` of a reference commit, builds that tree and the working tree with Magic, and compares every cell with `checks/gds_xor.py`, which flattens each top cell and XORs the merged shapes layer by layer. The reference is the last commit before the lengths of the rows, the array and the guard ring moved into the kit table; a change meant to alter these cells moves it forward. The script also runs by hand on two build folders, for example `$PYTHON_EXE checks/gds_xor.py old/gds new/gds --cells mn_array_2_2r2`, and exits 1 on any difference or on a file it cannot read. Labels are not compared.
 

@@ -66,12 +66,14 @@ The loop's crossover at 300 uA must stay at or below 10 kHz on the fastest case,
 
 | Bench | Deck | Prints |
 |---|---|---|
-| op | .op at 10 nA, 100 nA, 1 uA, 10 uA, 100 uA and 300 uA | dc_shift_mv, idd_ma, buf_track_mv (largest of A - G) |
+| op | .op at 10, 30, 100 and 300 nA, 1, 3, 10, 30 and 100 uA, and 150, 200 and 300 uA | dc_shift_mv, idd_ma, buf_track_mv (largest of A - G) |
 | ac | .ac at the same points, 100 Hz to 1 GHz, 50 points a decade | tz_db, tz_change_db, bw_mhz, and each point's tz, bw and peaking |
 | noise | .noise at 10 nA, 30 kHz to 2 MHz on a linear sweep that ends on 2 MHz | in_rms_na |
 | tran | 40 kHz sine of 5 nA peak on 10 nA and on 300 uA, 150 us, amplitude over the last two cycles against .ac at 40 kHz | ac_delta_db |
-| buffer_stab | `iv_buffer` alone behind the DC path, loop broken at INN with 1 kH and 1 F, at G levels that give the six currents | pm_min, bw_min_mhz, and each point's margin, bandwidth and tracking |
+| buffer_stab | `iv_buffer` alone behind the DC path, loop broken at INN with 1 kH and 1 F, at 10 nA and at 30, 100, 150, 200 and 300 uA, each at the G that a whole converter in the same deck settles to at that current and corner | pm_min, bw_min_mhz (least over the six points), and each point's G, margin, bandwidth and tracking |
 | loop_gm | `iv_loop` alone, inputs at 2.2 V, output held at 0.45, 1.3 and 2.2 V | gm_ns (largest), a0 (smallest), idd_ua |
+
+The twelve DC points sample the buffer's hand-over of its tail current from the PMOS to the NMOS pair, which lies between 100 and 300 uA and moves with the corner. Six points a decade apart left it unseen: a mismatch sample at ff_85 read 0.39 dB over them and 0.59 dB at 200 uA. The stand-in tests hold a change at 200 uA alone, which the twelve points catch and the six read as 0 dB. buffer_stab solves the converter first, with the buffer's own circuits off, reads G, then switches the converter off and benches the buffer alone at that G by source stepping. Its picks are tested on stand-ins (`tests/buffer_stab.test`) with the least margin and the least bandwidth at either end of the sweep.
 
 Every converter bench feeds the photodiode as a current source from its own 3.0 V supply (VPD) with 5 pF, loads OUT with 1 pF and runs on one thread. The bandwidth is found by a walk up from 40 kHz, so a point that never falls 3 dB gives no figure and the row fails for want of one, while tz_db and tz_change_db are still printed (finding R6).
 
@@ -83,26 +85,28 @@ The tran bench solves an op with the same settings before each transient and run
 
 ## Results on the schematic
 
-From `signoff run signoff/iv_sky130.toml` at a0fb732, schematic items, 9 corners and 40 mismatch samples at tt_27:
+From `signoff run signoff/iv_sky130.toml` at COMMIT_TWELVE, schematic items, 9 corners and 40 mismatch samples at tt_27, with the op and ac benches at twelve DC points, buffer_stab at the converter's own G and the res_xhigh_po temperature include (res_tc note). The column before is the run at a0fb732, with six points and no coefficient:
 
-| Row | Limit | Worst corner | Worst sample | Plan |
-|---|---|---|---|---|
-| tz_midband | >= 100 dBOhm | 102.44 (ff_85) | 103.79 | 103 |
-| tz_change | <= 1.5 dB | 0.26 (ss_27) | 0.75 | 1.0 |
-| bandwidth | >= 2 MHz | 3.31 (ss_85) | 3.71 | 2.4 at 300 uA, ss_m40 |
-| dc_shift | <= 150 mV | 0.65 (ss_m40) | 0.77 | 45 |
-| noise | <= 2 nA | 0.73 (ss_85) | 0.65 | 0.9 |
-| supply | <= 1.2 mA | 0.43 (ff_85) | 0.38 | 0.65 |
-| tran_confirm | <= 0.5 dB | 0.0035 (tt_85) | | |
-| buffer_track | <= 30 mV | 0.33 (ff_85) | | |
-| buffer_pm | >= 55 deg | 73.6 (ff_85) | | |
-| buffer_bw | >= 50 MHz | 83.0 (ss_85) | | |
-| loop_gm | <= 12 nS | 9.31 (ff_m40) | | |
-| loop_gain | >= 40 | 524 (ss_85) | | |
+| Row | Limit | Worst corner | Worst sample | Before | Plan |
+|---|---|---|---|---|---|
+| tz_midband | >= 100 dBOhm | 101.24 (ff_85) | 103.75 | 102.44 (ff_85) | 103 |
+| tz_change | <= 1.5 dB | 0.28 (tt_m40) | 0.75 | 0.26 (ss_27) | 1.0 |
+| bandwidth | >= 2 MHz | 3.29 (ss_m40) | 3.81 | 3.31 (ss_85) | 2.4 at 300 uA, ss_m40 |
+| dc_shift | <= 150 mV | 0.78 (ss_m40) | 0.77 | 0.65 (ss_m40) | 45 |
+| noise | <= 2 nA | 0.71 (ss_85) | 0.65 | 0.73 (ss_85) | 0.9 |
+| supply | <= 1.2 mA | 0.48 (ff_85) | 0.38 | 0.43 (ff_85) | 0.65 |
+| tran_confirm | <= 0.5 dB | 0.0035 (ss_85) | | 0.0035 (tt_85) | |
+| buffer_track | <= 30 mV | 0.35 (ff_85) | | 0.33 (ff_85) | |
+| buffer_pm | >= 55 deg | 73.5 (ff_85) | | 73.6 (ff_85) | |
+| buffer_bw | >= 50 MHz | 82.8 (ss_85) | | 83.0 (ss_85) | |
+| loop_gm | <= 12 nS | 10.06 (ff_85) | | 9.31 (ff_m40) | |
+| loop_gain | >= 40 | 597 (ss_85) | | 524 (ss_85) | |
+
+The temperature coefficient moves the -40 and 85 C corners. Rf falls 14% at ff_85, so tz_midband loses 1.2 dB there. At ss_m40 Rf rises 17%, which lowers the input pole, and the bias chain's resistors rise as much, which lowers the supply current from 0.30 to 0.26 mA, and the bandwidth falls from 3.84 to 3.29 MHz (res_tc note). The loop OTA's degeneration resistor falls at 85 C, so its Gm now peaks at ff_85. We have not run the twelve points without the coefficient, so the two changes are not separated here. The worst tz_change sample is still number 19, at 0.75 dB.
 
 The last five are rows of our own. Until the converter layout exists they are stretch rows, and a goal holds the schematic figure of each to its bound, because the layout item of a row cannot stand on the locked pending list. Every layout item of the specification's rows stands on `signoff/pending`.
 
-dc_shift is far below the plan's 45 mV because the loop OTA's gain is above 500, not 40. Under mismatch, the loop's offset (sigma 34 mV) appears on OUT, and Rf carries the difference between it and the TIA's offset, which at 10 nA exceeds the photocurrent and lifts A up to 0.39 V above IN (design review R13). That is where tz_change rises from 0.26 dB at the corners to 0.75 dB in the samples. The noise row leaves out the thermal noise of every res_xhigh_po body (design review R14); with Rf's and the path's added by hand the worst corner is 0.92 nA. Every figure is on the schematic, with no temperature coefficient in res_xhigh_po; the extracted layout will add the isolated well's junction on A, the MIM bottom plate on G and the resistors' wiring.
+dc_shift is far below the plan's 45 mV because the loop OTA's gain is above 500, not 40. Under mismatch, the loop's offset (sigma 34 mV) appears on OUT, and Rf carries the difference between it and the TIA's offset, which at 10 nA exceeds the photocurrent and lifts A up to 0.39 V above IN (design review R13). That is where tz_change rises from 0.26 dB at the corners to 0.75 dB in the samples. The noise row leaves out the thermal noise of every res_xhigh_po body (design review R14); with Rf's and the path's added by hand the worst corner is 0.92 nA. Every figure is on the schematic; the extracted layout will add the isolated well's junction on A, the MIM bottom plate on G and the resistors' wiring.
 
 The margins over every corner, sample and crossing, the budgets against these figures, and the second simulations of noise and dc_shift are in "SKY130 converter: schematic results over corners and mismatch" and "SKY130 converter: crossings". Equation (13) of the combined-compensation paper is set beside this circuit in "Equation (13) beside the SKY130 converter".
 

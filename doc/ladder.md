@@ -54,6 +54,6 @@ The corners move every segment alike, so their figures are only the voltage coef
 
 ## Checks
 
-Besides DRC, LVS and extraction, `checks/layout_checks.py` finds every row of poly resistor bodies in the GDS and confirms that the first and last body of each row is shorted, that is, a dummy (mark `resistor_dummies`). The fault `no_ladder_dummies` leaves the dummies out of layout and netlist alike, which LVS cannot see, and the check must fail.
+Besides DRC, LVS and extraction, `checks/layout_checks.py` finds every row of poly resistor bodies in the GDS and confirms that the first and last body of each row is shorted, that is, a dummy (mark `resistor_dummies`). The fault `no_ladder_dummies` leaves the dummies out of layout and netlist alike, which LVS cannot see, and the check must fail. The mark `resistor_heads` asks for a licon inside every head, under the li that straps it, because Magic reads a head under urpm back as contacted even without one (Layout checks note). The fault `head_no_licon` draws one head as bare poly and must fail it.
 
 The faults `ladder_r3_four` and `ladder_r2_three` draw R3 with 4 units instead of 40 and R2 with 3 instead of 4, in the layout and the schematic alike. The first must fail the path's drop row (3.11 V at ss_m40) and the second the ladder's share row (33.1%).

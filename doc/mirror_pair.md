@@ -43,7 +43,7 @@ Each cell's netlist lists every finger with the junction areas of a contacted so
 
 ## Benches
 
-A mirror bench feeds the reference a fixed current and holds the output at the voltage it sees in the converter, so the figure holds the output conductance's systematic error as well as the mismatch. It prints `ratio`, the signed deviation `dev_pct` and `err_pct = |dev_pct|`. A pair bench forces the tail current into S, holds both drains at their converter voltage and sweeps G1 against G2 over +-50 mV in 0.5 mV steps. The offset is the step at which the drain currents balance (`offset_mv`, signed, and `vos_mv = |offset_mv|`); a pair with no balance point in the sweep gives no figure and fails its row.
+A mirror bench feeds the reference a fixed current and holds the output at the voltage it sees in the converter, so the figure holds the output conductance's systematic error as well as the mismatch. It prints `ratio`, the signed deviation `dev_pct` and `err_pct = |dev_pct|`. A pair bench forces the tail current into S, holds both drains at their converter voltage and sweeps G1 against G2 over +-300 mV in 0.5 mV steps, wide enough that the planted 1:3 pair reads a figure. The offset is the step at which the drain currents balance (`offset_mv`, signed, and `vos_mv = |offset_mv|`); a pair with no balance point in the sweep gives no figure and fails its row.
 
 | Bench | Cell | Bias | Held at |
 |---|---|---|---|
@@ -110,7 +110,7 @@ The kit's continuous models draw only this threshold term, so the prediction has
 | Fault | Patch | Caught by |
 |---|---|---|
 | `mirror_tail_ratio` | the recipe draws and netlists `mn_mirror_tail` as 1:8 | `mirror_mn_tail` (20%) |
-| `pair_uneven` | the ABBA placement deals A B B B | `offset_mn_tia`: no balance point in the sweep, so the run fails |
+| `pair_uneven` | the ABBA placement deals A B B B | `offset_mn_tia`: 56.7 to 85.3 mV over the nine corners (ss_85 highest). With the first sweep of +-50 mV it had no balance point and voided its runs, a catch that any broken bench would also have given |
 | `no_ntap_ring` | PMOS blocks get their n-well and no n-tap ring | the n-tap guard-ring check on `mp_mirror_bias` |
 | `no_end_dummies` | the row engine leaves out the end dummies (arrays, mirrors and pairs) | the dummy check on `mn_array_1_6` |
 

@@ -67,6 +67,32 @@ The worst case is ss_m40 at 1.569 V, 0.18 V inside the limit. Extraction adds 9 
 
 The plan expected about 1.6 V at ss and -40 C with the resistors 1.28 times nominal. The kit's res_high corner raises res_xhigh_po by 15%, and the simulation shows no temperature change in the ladder at all (next section).
 
+## Drop at low current
+
+At 10 nA and 100 nA the drop is R1's. MN1 sees only the drop across R1 as its gate-source voltage, so it stays off, and R2 and R3 add about 0.5%. The drop at 300 uA cannot see R1 at all: R1 carries about 1 uA there, and with R1 open the drop at tt_27 moves by -4 mV (1.4565 to 1.4525 V) while the drop at 10 nA goes from 10 to 402 mV. Two rows of our own therefore hold the low end of the path, each at every corner and with a twin over 40 mismatch samples at tt_27.
+
+| Row | Figure | Limit | Reason |
+|---|---|---|---|
+| `path_drop_10n` | `path.drop_10n` | 20 mV | R1 x 10 nA is 10 mV, and 13.6 mV with R1 at res high (x1.15) and the card's coefficient at -40 C (x1.18); 20 mV keeps about 45% over that for mismatch and extraction |
+| `path_drop_100n` | `path.drop_100n` | 200 mV | the same at 100 nA: 100 mV nominal, 136 mV at the highest R1 |
+
+The bench already printed both drops, so it is unchanged. The figures on the extracted netlist are from `signoff run signoff/prims_sky130.toml` on the commit that adds the rows, with the temperature include (res_xhigh_po temperature coefficient include note):
+
+| Corner | Drop at 10 nA | Drop at 100 nA |
+|---|---|---|
+| tt_m40 | 11.772 mV | 117.72 mV |
+| tt_27 | 10.012 mV | 100.09 mV |
+| tt_85 | 8.636 mV | 86.14 mV |
+| ss_m40 | 13.645 mV | 136.45 mV |
+| ss_27 | 11.507 mV | 115.04 mV |
+| ss_85 | 9.840 mV | 98.14 mV |
+| ff_m40 | 9.928 mV | 99.28 mV |
+| ff_27 | 8.516 mV | 85.13 mV |
+| ff_85 | 7.407 mV | 73.90 mV |
+| 40 samples at tt_27 | 9.952 to 10.095 mV | 99.49 to 100.93 mV |
+
+The worst case is ss_m40 at 13.65 mV, 6.4 mV inside the limit, as the limit's reason predicts. R1 is 50 units in series, so mismatch spreads the drop by only 0.03 mV at 10 nA (sigma). The fault `open_r1` leaves the ladder's last tap, A, unconnected in layout and netlist alike, so LVS passes and only these rows see it. It reads 401.6 and 533.8 mV at tt_27, and in the same signoff run 225 to 602 mV at 10 nA and 381 to 705 mV at 100 nA over the nine corners (ss_m40 highest).
+
 ## Temperature coefficient
 
 The kit's res_xhigh_po body is written as r = {expression of the voltage across it}, and ngspice applies no temperature coefficient to such a resistor. One unit reads 19958 Ohm at -40 C and 19950 Ohm at 85 C (tt), although its model card gives tc1 = -2.47e-3 per K and tc2 = 2.7e-6 per K2 about 25 C, which is +17% at -40 C and -14% at 85 C. None of the nine corners therefore sees the ladder move with temperature.
@@ -82,6 +108,8 @@ The kit's res_xhigh_po body is written as r = {expression of the voltage across 
 
 With the coefficient and the 9 mV of extraction, ss_m40 reaches about 1.645 V, still 0.1 V inside the 1.75 V limit. The figures are from `res_tc.tcl` at commit c0148c7; the array netlist has since gained junction areas, which carry no DC, and a rerun at 30f5af3 gives the same four drops. An earlier version of the study scaled every corner by the nominal sheet's tc1 and read 1.6314 V at ss_m40. The same gap matters more for Rf, which the converter draws in res_xhigh_po and which sets the transimpedance directly, so the design review carries it as finding R11.
 
+A configuration can now give signoff's own runs the card's coefficient with the include `design/iv/sky130/res_xhigh_po_tc.spice` (res_xhigh_po temperature coefficient include note). With it the extracted path drops 1.644 V at ss_m40, and the schematic drops match the four above.
+
 ## Checks
 
 | Check | Result |
@@ -91,7 +119,9 @@ With the coefficient and the 9 mV of extraction, ss_m40 reaches about 1.645 V, s
 | Guard ring | closed p-tap ring on VSS |
 | Centroid of n1 and n2 | 0.0000 um apart |
 | End dummies | the array's row and both ladder rows |
+| Body ring | closed p-tap ring in deep n-well on A |
+| Resistor heads | 196 heads, each with its licon under li |
 
-The fault `no_isolation` shorts A to VSS through the missing deep n-well and fails LVS on `dcpath` as on the arrays. The fault `ladder_r3_four` fails `path_drop` (3.11 V at ss_m40).
+The fault `no_isolation` shorts A to VSS through the missing deep n-well and fails LVS on `dcpath` as on the arrays. The fault `ladder_r3_four` fails `path_drop` (3.11 V at ss_m40), and `open_r1` fails `path_drop_10n` and `path_drop_100n`.
 
 The small-signal impedance of the path with the bodies on A and on VSS is recorded in the R4 study (Body effect of the bootstrapped DC path), and Req by hand in the Req(I) note.
