@@ -85,7 +85,7 @@ The tran bench solves an op with the same settings before each transient and run
 
 ## Results on the schematic
 
-From `signoff run signoff/iv_sky130.toml` at COMMIT_TWELVE, schematic items, 9 corners and 40 mismatch samples at tt_27, with the op and ac benches at twelve DC points, buffer_stab at the converter's own G and the res_xhigh_po temperature include (res_tc note). The column before is the run at a0fb732, with six points and no coefficient:
+From `signoff run signoff/iv_sky130.toml` at 489c778, schematic items, 9 corners and 40 mismatch samples at tt_27, with the op and ac benches at twelve DC points, buffer_stab at the converter's own G and the res_xhigh_po temperature include (res_tc note). The column before is the run at a0fb732, with six points and no coefficient:
 
 | Row | Limit | Worst corner | Worst sample | Before | Plan |
 |---|---|---|---|---|---|
