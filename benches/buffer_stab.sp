@@ -58,6 +58,7 @@ let tries = 0
 set track_max = 0
 set idd_max = 0
 let k = 0
+let a_last = 3.05
 foreach point 10n 30u 100u 150u 200u 300u
 
   * G from the converter's operating point, solved from a clean circuit and
@@ -65,6 +66,9 @@ foreach point 10n 30u 100u 150u 200u 300u
   let const.settled = 0
   foreach attempt 1 2 3 4 5
     if const.settled eq 0
+      if $?seeded
+        alterparam seed_point = $&const.k
+      end
       reset
       let const.vdd_level = @vsupply_conv[dc]
       alter iphoto_conv dc = $point
@@ -75,19 +79,22 @@ foreach point 10n 30u 100u 150u 200u 300u
         alter $source dc = 0
       end
       if $attempt eq 1
-        option noopiter gminsteps=1 rshunt=1e15 gminfactor=10 reltol=1e-4
+        option gminsteps=1 rshunt=1e15 gminfactor=10 reltol=1e-4
       end
       if $attempt eq 2
-        option noopiter gminsteps=1 rshunt=1e15 gminfactor=3 reltol=1e-4
+        option gminsteps=1 rshunt=1e15 gminfactor=3 reltol=1e-4
       end
       if $attempt eq 3
-        option noopiter gminsteps=1 rshunt=1e14 gminfactor=10 reltol=1e-4
+        option gminsteps=1 rshunt=1e14 gminfactor=10 reltol=1e-4
       end
       if $attempt eq 4
-        option noopiter gminsteps=1 rshunt=1e15 gminfactor=5 reltol=1e-4
+        option gminsteps=1 rshunt=1e15 gminfactor=5 reltol=1e-4
       end
       if $attempt eq 5
-        option noopiter gminsteps=1 rshunt=1e15 gminfactor=10 reltol=1e-3
+        option gminsteps=1 rshunt=1e15 gminfactor=10 reltol=1e-3
+      end
+      if $?seeded eq 0
+        option noopiter
       end
       let const.tries = const.tries + 1
       op
@@ -95,8 +102,15 @@ foreach point 10n 30u 100u 150u 200u 300u
       let outside = outside + (v(xconv.a) lt -0.05) + (v(xconv.a) gt 3.05)
       let outside = outside + (v(xconv.g) lt -0.05) + (v(xconv.g) gt 3.05)
       let divider = abs(v(xconv.vref) - v(xconv.xref.tap))
+      * A falls as the current rises, so an A above the last point's is a
+      * false state, one that holds a DC path body far past the rails
+      let outside = outside + (v(xconv.a) gt const.a_last + 1m)
       if outside eq 0 & divider lt 1m
         let const.settled = 1
+        let const.a_last = v(xconv.a)
+        if $?seed_write
+          write seed_{$&const.k}.raw
+        end
         let const.level = v(xconv.g)
       end
     end
@@ -111,6 +125,10 @@ foreach point 10n 30u 100u 150u 200u 300u
     * as long as source stepping alone, so only source stepping is used with
     * the converter off. Should that fail, ngspice falls back to a transient
     * op that can settle wrong; the tracking figures then read hundreds of mV.
+    if $?seeded
+      alterparam seed_point = -1
+      reset
+    end
     alter vsupply_conv dc = 0
     alter vphoto_conv dc = 0
     alter iphoto_conv dc = 0

@@ -16,21 +16,27 @@ let tries = 0
 * KCL and solved again with other gmin-stepping settings
 foreach attempt 1 2 3 4 5
   if const.settled eq 0
+    if $?seeded
+      alterparam seed_point = 0
+    end
     reset
     if $attempt eq 1
-      option noopiter keepopinfo rshunt=1e15 gminfactor=10 reltol=1e-4
+      option keepopinfo rshunt=1e15 gminfactor=10 reltol=1e-4
     end
     if $attempt eq 2
-      option noopiter keepopinfo rshunt=1e15 gminfactor=3 reltol=1e-4
+      option keepopinfo rshunt=1e15 gminfactor=3 reltol=1e-4
     end
     if $attempt eq 3
-      option noopiter keepopinfo rshunt=1e14 gminfactor=10 reltol=1e-4
+      option keepopinfo rshunt=1e14 gminfactor=10 reltol=1e-4
     end
     if $attempt eq 4
-      option noopiter keepopinfo rshunt=1e15 gminfactor=5 reltol=1e-4
+      option keepopinfo rshunt=1e15 gminfactor=5 reltol=1e-4
     end
     if $attempt eq 5
-      option noopiter keepopinfo rshunt=1e15 gminfactor=10 reltol=1e-3
+      option keepopinfo rshunt=1e15 gminfactor=10 reltol=1e-3
+    end
+    if $?seeded eq 0
+      option noopiter
     end
     let const.tries = const.tries + 1
     * lin, so that the sweep ends on 2 MHz exactly
@@ -43,6 +49,9 @@ foreach attempt 1 2 3 4 5
     let divider = abs(v(xdut.vref) - v(xdut.xref.tap))
     if outside eq 0 & divider lt 1m
       let const.settled = 1
+      if $?seed_write
+        write seed_{0}.raw
+      end
     end
     setplot next
     setplot next

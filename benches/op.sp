@@ -16,6 +16,7 @@ let missing = 0
 let settled = 0
 let tries = 0
 let k = 0
+let a_last = 3.05
 foreach point 10n 30n 100n 300n 1u 3u 10u 30u 100u 150u 200u 300u
 
   * ngspice can report convergence on a state that breaks KCL (a node past
@@ -31,22 +32,28 @@ foreach point 10n 30n 100n 300n 1u 3u 10u 30u 100u 150u 200u 300u
       * from going singular in gmin stepping, where they ran the kit's
       * res_xhigh_po expression into an overflow; it is under 0.3% of G's own
       * conductance. The rail check assumes the corners' 3 V supply.
+      if $?seeded
+        alterparam seed_point = $&const.k
+      end
       reset
       alter iin dc = $point
       if $attempt eq 1
-        option noopiter rshunt=1e15 gminfactor=10 reltol=1e-4
+        option rshunt=1e15 gminfactor=10 reltol=1e-4
       end
       if $attempt eq 2
-        option noopiter rshunt=1e15 gminfactor=3 reltol=1e-4
+        option rshunt=1e15 gminfactor=3 reltol=1e-4
       end
       if $attempt eq 3
-        option noopiter rshunt=1e14 gminfactor=10 reltol=1e-4
+        option rshunt=1e14 gminfactor=10 reltol=1e-4
       end
       if $attempt eq 4
-        option noopiter rshunt=1e15 gminfactor=5 reltol=1e-4
+        option rshunt=1e15 gminfactor=5 reltol=1e-4
       end
       if $attempt eq 5
-        option noopiter rshunt=1e15 gminfactor=10 reltol=1e-3
+        option rshunt=1e15 gminfactor=10 reltol=1e-3
+      end
+      if $?seeded eq 0
+        option noopiter
       end
       let const.tries = const.tries + 1
       op
@@ -54,8 +61,15 @@ foreach point 10n 30n 100n 300n 1u 3u 10u 30u 100u 150u 200u 300u
       let outside = outside + (v(xdut.a) lt -0.05) + (v(xdut.a) gt 3.05)
       let outside = outside + (v(xdut.g) lt -0.05) + (v(xdut.g) gt 3.05)
       let divider = abs(v(xdut.vref) - v(xdut.xref.tap))
+      * A falls as the current rises, so an A above the last point's is a
+      * false state, one that holds a DC path body far past the rails
+      let outside = outside + (v(xdut.a) gt const.a_last + 1m)
       if outside eq 0 & divider lt 1m
         let const.settled = 1
+        let const.a_last = v(xdut.a)
+        if $?seed_write
+          write seed_{$&const.k}.raw
+        end
       end
     end
   end

@@ -18,6 +18,7 @@ let settled = 0
 let tries = 0
 let missing = 0
 let k = 0
+let a_last = 3.05
 foreach point 10n 300u
 
   * as in the op bench, the operating point (the first time point here) is
@@ -25,23 +26,29 @@ foreach point 10n 300u
   let const.settled = 0
   foreach attempt 1 2 3 4 5
     if const.settled eq 0
+      if $?seeded
+        alterparam seed_point = $&const.k
+      end
       reset
       alter @iin[sin] = [ $point 5n 40k ]
       alter iin dc = $point
       if $attempt eq 1
-        option noopiter rshunt=1e15 gminfactor=10 reltol=1e-4
+        option rshunt=1e15 gminfactor=10 reltol=1e-4
       end
       if $attempt eq 2
-        option noopiter rshunt=1e15 gminfactor=3 reltol=1e-4
+        option rshunt=1e15 gminfactor=3 reltol=1e-4
       end
       if $attempt eq 3
-        option noopiter rshunt=1e14 gminfactor=10 reltol=1e-4
+        option rshunt=1e14 gminfactor=10 reltol=1e-4
       end
       if $attempt eq 4
-        option noopiter rshunt=1e15 gminfactor=5 reltol=1e-4
+        option rshunt=1e15 gminfactor=5 reltol=1e-4
       end
       if $attempt eq 5
-        option noopiter rshunt=1e15 gminfactor=10 reltol=1e-3
+        option rshunt=1e15 gminfactor=10 reltol=1e-3
+      end
+      if $?seeded eq 0
+        option noopiter
       end
       let const.tries = const.tries + 1
       * the same solve as an op first, so that a false state is refused before
@@ -51,7 +58,13 @@ foreach point 10n 300u
       let outside = outside + (v(xdut.a) lt -0.05) + (v(xdut.a) gt 3.05)
       let outside = outside + (v(xdut.g) lt -0.05) + (v(xdut.g) gt 3.05)
       let divider = abs(v(xdut.vref) - v(xdut.xref.tap))
+      * A falls as the current rises, so an A above the last point's is a
+      * false state, one that holds a DC path body far past the rails
+      let outside = outside + (v(xdut.a) gt const.a_last + 1m)
       if outside eq 0 & divider lt 1m
+        if $?seed_write
+          write seed_{$&const.k}.raw
+        end
         tran 250n 150u 0 250n
         let outside = (v(out)[0] lt -0.05) + (v(out)[0] gt 3.05) + (v(in)[0] lt -0.05) + (v(in)[0] gt 3.05)
         let outside = outside + (v(xdut.a)[0] lt -0.05) + (v(xdut.a)[0] gt 3.05)
@@ -59,6 +72,7 @@ foreach point 10n 300u
         let divider = abs(v(xdut.vref)[0] - v(xdut.xref.tap)[0])
         if outside eq 0 & divider lt 1m
           let const.settled = 1
+          let const.a_last = v(xdut.a)[0]
         end
       end
     end

@@ -105,9 +105,7 @@ test noisy-plain {a plain resistor in the unit's place passes with or without th
 
 # The converter configuration must carry the flag, so that its noise row reads
 # the resistor bodies (design review R14).
-test noisy-configuration {under iv_sky130's own start-up lines the unit's noise is its 4kT/R} -constraints {
-    knownMiss
-} -body {
+test noisy-configuration {under iv_sky130's own start-up lines the unit's noise is its 4kT/R} -body {
     noisy::result [noisy::run configured [concat $noisy::base $noisy::configured]]
 } -match glob -result {pass *}
 

@@ -5,8 +5,8 @@ Vhold IN VSS 1
 Bsense sense VSS V = 1e8*i(Vhold)
 Bout OUT VSS V = 1.5 + pwl(v(sense), 1,0, 10,0.1495, 100,0.1, 1000,0.05, 10000,0.04, 30000,0.06)
 Bsupply VDD VSS I = 1e-3*pwl(v(sense), 1,1.205, 10,1.1, 100,1.0, 1000,1.0, 10000,0.95, 30000,0.9)
-Bgate G VSS V = 1.2
-Bsource A VSS V = 1.2 + pwl(v(sense), 1,0.005, 10,0.005, 100,0.01, 1000,0.015, 10000,0.02, 30000,0.0298)
+Bgate G VSS V = 2.2 - 0.1*log10(v(sense))
+Bsource A VSS V = v(G) + pwl(v(sense), 1,0.005, 10,0.005, 100,0.01, 1000,0.015, 10000,0.02, 30000,0.0298)
 Xref VREF VSS standin_ref
 .ends iv_converter
 

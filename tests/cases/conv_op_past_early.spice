@@ -5,8 +5,8 @@ Vhold IN VSS 1
 Bsense sense VSS V = 1e8*i(Vhold)
 Bout OUT VSS V = 1.5 + pwl(v(sense), 1,0, 10,-0.1505, 100,-0.04, 1000,0.02, 10000,0.09, 30000,0.149)
 Bsupply VDD VSS I = 1e-3*pwl(v(sense), 1,0.9, 10,0.95, 100,1.0, 1000,1.0, 10000,1.1, 30000,1.205)
-Bgate G VSS V = 1.2
-Bsource A VSS V = 1.2 + pwl(v(sense), 1,0.0298, 10,0.02, 100,0.01, 1000,0.01, 10000,0.01, 30000,0.015)
+Bgate G VSS V = 2.2 - 0.1*log10(v(sense))
+Bsource A VSS V = v(G) + pwl(v(sense), 1,0.0298, 10,0.02, 100,0.01, 1000,0.01, 10000,0.01, 30000,0.015)
 Xref VREF VSS standin_ref
 .ends iv_converter
 

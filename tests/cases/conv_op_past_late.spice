@@ -5,8 +5,8 @@ Vhold IN VSS 1
 Bsense sense VSS V = 1e8*i(Vhold)
 Bout OUT VSS V = 1.5 + pwl(v(sense), 1,0, 10,0.06, 100,0.03, 1000,0.05, 10000,0.12, 30000,0.1505)
 Bsupply VDD VSS I = 1e-3*pwl(v(sense), 1,1.195, 10,1.1, 100,1.0, 1000,1.0, 10000,0.95, 30000,0.9)
-Bgate G VSS V = 1.2
-Bsource A VSS V = 1.2 + pwl(v(sense), 1,-0.0302, 10,-0.01, 100,0, 1000,0.01, 10000,0.02, 30000,0.0295)
+Bgate G VSS V = 2.2 - 0.1*log10(v(sense))
+Bsource A VSS V = v(G) + pwl(v(sense), 1,-0.0302, 10,-0.01, 100,0, 1000,0.01, 10000,0.02, 30000,0.0295)
 Xref VREF VSS standin_ref
 .ends iv_converter
 
