@@ -112,8 +112,8 @@ Findings from the built cells
      - .noise gives the kit's res_xhigh_po body no thermal noise
      - serious
      - The kit writes the body as r = {expression of the voltage across it}, which ngspice turns into a noiseless behavioural source, the cause of R11 as well. Only the heads (1.5 kOhm of Rf's 160 kOhm) make noise, so Rf's share of the input noise reads 0.044 nA against 0.452 nA by hand and the path's 0.018 against 0.182 nA (tt_27, 10 nA). The noise row reads 0.617 nA where the circuit makes about 0.785 nA, and 0.725 nA at its worst corner where it makes about 0.925 nA (ff_85)
-     - The body noise is added by hand: ``design/studies/noise_completed.tcl`` puts 4kT/R of Rf and the path back at each corner, with R scaled by the corner's sheet resistance and the card's temperature coefficient. The noise row holds with it (0.925 nA, 1.08 nA of margin). The row itself cannot see it
-     - ``tclsh design/iv/analysis/noise_sum.tcl`` (hand terms beside the .noise breakdown, failing when the TIA's thermal term is off by more than 1.5 either way), ``tests/noise_sum.test``; SKY130 converter: schematic results, second simulations. Every other res_xhigh_po in the converter (bias, reference, loop degeneration) is equally noiseless in .noise and is not added. They reach IN only as common mode, through the 540 Hz reference filter or through the slow loop; a rough hand estimate for the loop's 2.52 MOhm (Gm^2 4kT R over 2 MHz) gives about 0.002 nA at G
+     - ``set enable_noisy_r`` in ``[spice] init`` of iv_sky130, so every body makes its 4kT/R. With the flag, dynamic gmin stepping drives some bodies past about 50 V, where the body's resistance expression goes negative and ngspice prints "out of range for sqrt", which voids the run; no option, source stepping, partial nodeset or Newton-first setting avoided it. Each converter bench therefore runs in two passes (``benches/two_pass.py``): the first without the flag writes every settled point, and the second with the flag starts Newton from a nodeset on every node and must settle without falling back to gmin stepping. The decks also reject a point where A rises with the current, a false state that held a DC path body near 1.4 kV in 3 of 40 samples and gave the earlier bandwidth_mc worst case of 3.81 MHz
+     - ``tests/noisy_r.test`` (one unit reads its 4kT/R within 2% under iv_sky130's start-up lines and misses it without the flag), ``tests/two_pass.test``. At tt_27 the noise row reads 0.789 nA against the hand sum of 0.785 nA (ratio 1.005; Rf 0.457 against 0.452 nA, path 0.185 against 0.182 nA); the worst corner is 0.923 nA at ff_85 and the worst sample 0.816 nA. With the flag ngspice draws each body's mismatch twice, once for the current-carrying source and once for its noise source, so a sample is a new draw and its noise resistor differs from its current-carrying one by the body's own mismatch (2.2% sigma for a 0.69 x 6.34 um unit). ``noise_completed.tcl`` stays as the hand comparison
    * - R15
      - Magic extracts metal4 over metal3 straight through a MIM
      - minor

@@ -81,6 +81,8 @@ Every converter bench feeds the photodiode as a current source from its own 3.0 
 
 ngspice can report a converged operating point of this circuit that breaks KCL: OUT or IN past the rails, or VREF away from its divider tap although its filter carries no DC (design review R12). With the default homotopy it did so at ss_27 and ff_27, and in mismatch samples later. Where direct Newton or true gmin stepping ran the kit's res_xhigh_po expression into an overflow, ngspice printed an error, which voids the run. Each converter bench therefore solves every point from a clean circuit (`reset`, then the point's current) by dynamic gmin stepping with a 1 fS shunt at every node (10 fS in one retry), checks those nets, and solves again with another gminfactor, shunt or reltol if they fail, up to five solves. A point that never settles prints no figure, so its rows fail. `op_solves` counts the solves. The MOS devices of every netlist carry junction areas (ad = 0.29 w), without which the same runs failed three times as often. The converter benches' tests (`tests/converter_bench.test`) hold stand-ins that break the check, and each bench must print no figure on them.
 
+The configuration sets `enable_noisy_r`, without which ngspice gives the res_xhigh_po bodies no thermal noise (design review R14). With it, gmin stepping from a clean circuit drives some bodies past about 50 V, where the kit's expression makes their resistance negative, and ngspice prints an error that voids the run. So op, ac, noise, tran and buffer_stab run through `benches/two_pass.py`. The first pass runs the deck without the flag and writes each settled point, and the second runs it with the flag from a nodeset on every node of that point, by Newton alone; only the second pass prints figures. A point where A rises with the photocurrent is rejected as well, since A falls as the current rises. That false state held a DC path body near 1.4 kV in three mismatch samples, and the rail checks on IN, OUT, A and G did not see it. The second pass adds 15% (op) to 100% (buffer_stab) to a run.
+
 The tran bench solves an op with the same settings before each transient and runs the transient only on a state that passes the check, then checks its first time point as well. Before that change one mismatch sample started its transient at IN = 70.8 kV and ran until signoff stopped it (SKY130 converter: schematic results).
 
 ## Results on the schematic
