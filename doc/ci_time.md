@@ -10,5 +10,6 @@
 | 2026-12-23 | 292 unit tests (the equation (13), noise and dc_shift studies added), the same cells and signoff runs; the tran bench now solves an op before each transient | the same decks | 469 s |
 | 2026-12-23 | 549 unit tests (mirror, pair and MIM procedures, their benches, checks and faults added), 19 cells built, layout checks, signoff on six configurations: prims_sky130 with 15 faults, iv_sky130 on the converter schematic with 2 faults | 931 primitive decks (19 benches at 9 corners and 40 samples), the same converter decks | 474 s |
 | 2026-12-23 | 591 unit tests (implant check, GDS XOR against the reference commit with two Magic builds), the same cells with the implant check, signoff as before with prims_sky130's 16th fault (thin_oxide_nmos) | the same decks | 700 s, with other simulations sharing the cores |
+| 2026-12-23 | 666 unit tests (twelve-point, buffer_stab, res_tc, noisy_r and two-pass stand-ins, head and body-ring checks), signoff on six configurations: prims_sky130 with 45 rows and 20 faults, iv_sky130 with the op and ac benches at twelve DC points, buffer_stab solving the converter, and op, ac, noise, tran and buffer_stab in two passes | the primitive decks with four path rows more; converter op and ac at twelve points, each converter deck run twice | 1128 s |
 
-Signoff runs the decks in parallel, one ngspice thread each, so the 196 decks took about 7 s and the 392 of the second row took 19 s. The converter's decks are slower than the plan's 5 s: op and ac take 20 to 35 s each, because every one of the six points is solved from a clean circuit by gmin stepping (converter schematic note, Operating points), noise about 10 s and tran about 20 s. iv_sky130's rows took 342 s of the 463, its faults 58 s (clone of 9737297 beside the shared lock, empty HOME). A later machine may have 2 cores, where the same work takes about four times as long. The fourth row is a clone of 6436f6d beside the shared lock with an empty HOME: iv_sky130's rows took 340 s and its faults 73 s. The fifth row is a clone of f88fbb4 beside the shared lock with an empty HOME: prims_sky130 took about 100 s (DRC 28 s over 19 cells, its rows 36 s, its faults 25 s), and iv_sky130's rows 276 s and its faults 55 s. The sixth row is a clone of 617ab92 beside the shared lock with an empty HOME, run while three other signoff simulations shared the 8 cores, so it overstates the time: prims_sky130's DRC took 57 s, its rows 68 s and its faults 61 s.
+Signoff runs the decks in parallel, one ngspice thread each, so the 196 decks took about 7 s and the 392 of the second row took 19 s. The converter's decks are slower than the plan's 5 s: op and ac take 20 to 35 s each, because every one of the six points is solved from a clean circuit by gmin stepping (converter schematic note, Operating points), noise about 10 s and tran about 20 s. iv_sky130's rows took 342 s of the 463, its faults 58 s (clone of 9737297 beside the shared lock, empty HOME). A later machine may have 2 cores, where the same work takes about four times as long. The fourth row is a clone of 6436f6d beside the shared lock with an empty HOME: iv_sky130's rows took 340 s and its faults 73 s. The fifth row is a clone of f88fbb4 beside the shared lock with an empty HOME: prims_sky130 took about 100 s (DRC 28 s over 19 cells, its rows 36 s, its faults 25 s), and iv_sky130's rows 276 s and its faults 55 s. The seventh row is a clone of ea5db51 beside the shared lock with an empty HOME and no other load. The sixth row is a clone of 617ab92 beside the shared lock with an empty HOME, run while three other signoff simulations shared the 8 cores, so it overstates the time: prims_sky130's DRC took 57 s, its rows 68 s and its faults 61 s.

@@ -92,19 +92,19 @@ From `signoff run signoff/iv_sky130.toml` at 489c778, schematic items, 9 corners
 | Row | Limit | Worst corner | Worst sample | Before | Plan |
 |---|---|---|---|---|---|
 | tz_midband | >= 100 dBOhm | 101.24 (ff_85) | 103.75 | 102.44 (ff_85) | 103 |
-| tz_change | <= 1.5 dB | 0.28 (tt_m40) | 0.75 | 0.26 (ss_27) | 1.0 |
-| bandwidth | >= 2 MHz | 3.29 (ss_m40) | 3.81 | 3.31 (ss_85) | 2.4 at 300 uA, ss_m40 |
-| dc_shift | <= 150 mV | 0.78 (ss_m40) | 0.77 | 0.65 (ss_m40) | 45 |
-| noise | <= 2 nA | 0.71 (ss_85) | 0.65 | 0.73 (ss_85) | 0.9 |
+| tz_change | <= 1.5 dB | 0.28 (tt_m40) | 0.76 | 0.26 (ss_27) | 1.0 |
+| bandwidth | >= 2 MHz | 3.29 (ss_m40) | 4.20 | 3.31 (ss_85) | 2.4 at 300 uA, ss_m40 |
+| dc_shift | <= 150 mV | 0.78 (ss_m40) | 0.79 | 0.65 (ss_m40) | 45 |
+| noise | <= 2 nA | 0.92 (ff_85) | 0.82 | 0.73 (ss_85) | 0.9 |
 | supply | <= 1.2 mA | 0.48 (ff_85) | 0.38 | 0.43 (ff_85) | 0.65 |
 | tran_confirm | <= 0.5 dB | 0.0035 (ss_85) | | 0.0035 (tt_85) | |
 | buffer_track | <= 30 mV | 0.35 (ff_85) | | 0.33 (ff_85) | |
-| buffer_pm | >= 55 deg | 73.5 (ff_85) | | 73.6 (ff_85) | |
-| buffer_bw | >= 50 MHz | 82.8 (ss_85) | | 83.0 (ss_85) | |
+| buffer_pm | >= 55 deg | 75.2 (ff_85) | | 73.6 (ff_85) | |
+| buffer_bw | >= 50 MHz | 81.9 (ss_85) | | 83.0 (ss_85) | |
 | loop_gm | <= 12 nS | 10.06 (ff_85) | | 9.31 (ff_m40) | |
 | loop_gain | >= 40 | 597 (ss_85) | | 524 (ss_85) | |
 
-The temperature coefficient moves the -40 and 85 C corners. Rf falls 14% at ff_85, so tz_midband loses 1.2 dB there. At ss_m40 Rf rises 17%, which lowers the input pole, and the bias chain's resistors rise as much, which lowers the supply current from 0.30 to 0.26 mA, and the bandwidth falls from 3.84 to 3.29 MHz (res_tc note). The loop OTA's degeneration resistor falls at 85 C, so its Gm now peaks at ff_85. We have not run the twelve points without the coefficient, so the two changes are not separated here. The worst tz_change sample is still number 19, at 0.75 dB.
+The figures are from the clean-clone CI run at ea5db51, which adds the resistor body noise through two passes (below); the worst samples are new draws there, because ngspice draws each body's mismatch anew with the flag (design review R14). The temperature coefficient moves the -40 and 85 C corners. Rf falls 14% at ff_85, so tz_midband loses 1.2 dB there. At ss_m40 Rf rises 17%, which lowers the input pole, and the bias chain's resistors rise as much, which lowers the supply current from 0.30 to 0.26 mA, and the bandwidth falls from 3.84 to 3.29 MHz (res_tc note). The loop OTA's degeneration resistor falls at 85 C, so its Gm now peaks at ff_85. We have not run the twelve points without the coefficient, so the two changes are not separated here. The worst tz_change sample is still number 19, at 0.75 dB.
 
 The last five are rows of our own. Until the converter layout exists they are stretch rows, and a goal holds the schematic figure of each to its bound, because the layout item of a row cannot stand on the locked pending list. Every layout item of the specification's rows stands on `signoff/pending`.
 
