@@ -88,14 +88,19 @@ def check_guard(layout, top, kit, tap, rectangle, pin=None):
     return False, problems[0]
 
 
+def closed_rings(tap, box):
+    """The merged pieces of tap whose hole holds box."""
+    pieces = tap.merged()
+    return [polygon for polygon in pieces.each() if hole_encloses(polygon, box)]
+
+
 def ptap_rings(layout, top, kit, box, where):
     """Closed p-tap rings round box, or a problem saying why there are none."""
     tap = (drawn(layout, top, kit.tap) & drawn(layout, top, kit.psdm)) - drawn(layout, top, kit.nwell)
     tap -= drawn(layout, top, kit.dnwell)
     if tap.is_empty():
         return [], "no guard ring: the cell has no p-tap (tap under psdm) outside n-well and deep n-well"
-    pieces = tap.merged()
-    rings = [polygon for polygon in pieces.each() if hole_encloses(polygon, box)]
+    rings = closed_rings(tap, box)
     if not rings:
         return [], f"no guard ring: no closed ring of p-tap outside n-well encloses {where}"
     return rings, None
@@ -108,8 +113,7 @@ def body_rings(layout, top, kit, box, where):
     tap -= drawn(layout, top, kit.nwell)
     if tap.is_empty():
         return [], "no body ring: the cell has no p-tap (tap under psdm) inside deep n-well and outside n-well"
-    pieces = tap.merged()
-    rings = [polygon for polygon in pieces.each() if hole_encloses(polygon, box)]
+    rings = closed_rings(tap, box)
     if not rings:
         return [], f"no body ring: no closed ring of p-tap inside deep n-well encloses {where}"
     return rings, None
@@ -125,8 +129,7 @@ def ntap_rings(layout, top, kit, box, where):
     tap = (drawn(layout, top, kit.tap) & drawn(layout, top, kit.nsdm)) - drawn(layout, top, kit.psdm)
     if tap.is_empty():
         return [], "no guard ring: the cell has no n-tap (tap under nsdm, clear of psdm)"
-    pieces = tap.merged()
-    rings = [polygon for polygon in pieces.each() if hole_encloses(polygon, box)]
+    rings = closed_rings(tap, box)
     if not rings:
         return [], f"no guard ring: no closed ring of n-tap encloses {where}"
     return rings, None
@@ -146,8 +149,7 @@ def other_ring_note(layout, top, kit, box, where, tap):
     if any(box.inside(polygon.bbox()) for polygon in wanted.each()):
         return ""
 
-    pieces = taps.merged()
-    rings = [polygon for polygon in pieces.each() if hole_encloses(polygon, box)]
+    rings = closed_rings(taps, box)
     if not rings:
         return ""
     ring = db.Region(min(rings, key=lambda polygon: polygon.bbox().area()))
