@@ -11,6 +11,7 @@ set num_threads=1
 setplot const
 let gains = vector(12) * 0
 let bands = vector(12) * 0
+let errors = vector(12) * 0
 let found = vector(12) * 0
 let settled = 0
 let tries = 0
@@ -76,6 +77,13 @@ foreach point 10n 30n 100n 300n 1u 3u 10u 30u 100u 150u 200u 300u
     let peak = vecmax(vdb(out)) - tz
     echo "peak_$point = $&peak"
 
+    * the buffer's closed-loop gain A/G at 40 kHz, in the converter: its
+    * departure from 1, in percent, in phase and in quadrature together
+    let gain_error = mag(v(xdut.a) / v(xdut.g) - 1) * 100
+    meas ac gerr find gain_error at=40k
+    let const.errors[const.k] = gerr
+    echo "gerr_$point = $&gerr"
+
     * upper -3 dB point by a walk from 40 kHz, so that a response that never
     * falls 3 dB leaves this point without a figure instead of an error
     let mag = vdb(out)
@@ -113,6 +121,8 @@ if missing eq 0
   let reference = gains[0]
   echo "tz_db = $&reference"
   echo "tz_change_db = $&change"
+  let gerr_worst = vecmax(errors)
+  echo "gain_error_pct = $&gerr_worst"
   if vecmin(found) > 0
     let lowest = vecmin(bands)
     echo "bw_mhz = $&lowest"

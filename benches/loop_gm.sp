@@ -1,4 +1,4 @@
-iv_loop transconductance, DC gain and supply current with the output held at 0.45, 1.3 and 2.2 V
+iv_loop transconductance, DC gain and supply current with the output held at 0.45, 1.3 and 2.2 V, and its input offset
 Vdd vdd 0 {vdd}
 Vbias bias 0 {vdd}
 
@@ -21,6 +21,7 @@ let gains = vector(3)
 let supplies = vector(3)
 let gm = 0
 let gout = 0
+let residual = 0
 let k = 0
 foreach level 045 130 220
   setplot const
@@ -48,6 +49,31 @@ foreach level 045 130 220
   echo "a0_$level = $&gain"
   let k = k + 1
 end
+
+* input offset: the INP - INN that zeroes the output current with the output
+* at 1.3 V, by Newton steps on the Gm found there
+setplot const
+let offset = 0
+alter vout dc = 1.3
+foreach step 1 2 3 4 5
+  let high = 2.2 + const.offset / 2
+  let low = 2.2 - const.offset / 2
+  alter vinp dc = $&high
+  alter vinn dc = $&low
+  op
+  let const.offset = const.offset - i(vout) / (const.gms[1] * 1e-9)
+  let const.residual = i(vout) * 1e12
+end
+setplot const
+let offset_mv = offset * 1e3
+echo "vos_residual_pa = $&residual"
+* a search that has not settled to 0.05 mV gives no figure
+if abs(residual) < 0.05 * gms[1]
+  echo "vos_mv = $&offset_mv"
+else
+  echo "the offset search did not settle"
+end
+
 setplot const
 let gm_worst = vecmax(gms)
 let a0_worst = vecmin(gains)

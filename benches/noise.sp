@@ -11,6 +11,7 @@ set num_threads=1
 setplot const
 let settled = 0
 let tries = 0
+let lift = 0
 
 * as in the op bench, the operating point is checked for a state that breaks
 * KCL and solved again with other gmin-stepping settings
@@ -49,6 +50,7 @@ foreach attempt 1 2 3 4 5
     let divider = abs(v(xdut.vref) - v(xdut.xref.tap))
     if outside eq 0 & divider lt 1m
       let const.settled = 1
+      let const.lift = (v(xdut.a) - v(in)) * 1e3
       if $?seed_write
         write seed_{0}.raw
       end
@@ -62,6 +64,12 @@ echo "op_solves = $&const.tries"
 if const.settled eq 1
   let total = inoise_total * 1e9
   echo "in_rms_na = $&total"
+
+  * A above IN forward-biases the path's n+ drains into the p-well on A
+  let lift_signed = const.lift
+  let lift_size = abs(lift_signed)
+  echo "a_in_signed_mv = $&lift_signed"
+  echo "a_in_mv = $&lift_size"
   setplot previous
   let density = inoise_spectrum * 1e12
   let low = density[0]

@@ -5,47 +5,11 @@ namespace import ::tcltest::*
 
 set root $::env(RAGCELL_ROOT)
 source [file join $root benches ratio_run.tcl]
+source [file join $root tests spec_tables.tcl]
 
 set converter_cases [file join $root tests cases]
 set converter_folder [file join $root build converter_tests]
 set points {10n 30n 100n 300n 1u 3u 10u 30u 100u 150u 200u 300u}
-
-# blocks of a table, each as its kind and a dict of its keys
-proc table_blocks {file} {
-    global root
-    set stream [open [file join $root signoff $file]]
-    set text [read $stream]
-    close $stream
-    set blocks {}
-    foreach block [lrange [split [string map {"\[\[" \x01} $text] \x01] 1 end] {
-        set row [dict create]
-        foreach {- key value} [regexp -all -line -inline {^(\w+) = (.*)$} $block] {
-            dict set row $key [string trim $value \"]
-        }
-        lappend blocks [lindex [split $block \]] 0] $row
-    }
-    return $blocks
-}
-
-# the limit of the corner row on a figure, so that the tests follow the tables
-proc converter_limit {figure bound} {
-    foreach file {iv_sky130.limits.toml iv_sky130.toml} {
-        foreach {kind row} [table_blocks $file] {
-            if {$kind ne "spec" || [dict exists $row samples]} continue
-            if {[dict get $row figure] eq $figure && [dict exists $row $bound]} {
-                return [dict get $row $bound]
-            }
-        }
-    }
-    error "no corner row with a $bound on $figure"
-}
-
-proc corner_value {name key} {
-    foreach {kind row} [table_blocks iv_sky130.limits.toml] {
-        if {$kind eq "corner" && [dict get $row name] eq $name} { return [dict get $row $key] }
-    }
-    error "no corner $name"
-}
 
 # signoff gives every deck its corner's vdd and ratio::start_bench does not, so
 # the run's netlist sets tt_27's supply ahead of the stand-in
@@ -128,6 +92,8 @@ if {![info exists converter_results]} {
         op past_early op past_late op inside_early op inside_late
         op wrong_cell ac wrong_cell tran garbled
         op past_handover ac past_handover
+        ac gerr_past_early ac gerr_past_late ac gerr_inside_early ac gerr_inside_late
+        noise lift_past_above noise lift_past_below noise lift_inside_above noise lift_inside_below
         op unsettled ac unsettled noise unsettled tran unsettled
     }]
 }
@@ -266,9 +232,62 @@ test ac-wide-late {a response that never falls 3 dB at 300 uA alone gives no bw_
     list $edges [ratio::figure $result bw_mhz]
 } -result {{1 1 1 1 1 1 1 1 1 1 1 0} {}}
 
+# the buffer's gain error, A/G - 1 at 40 kHz, in percent
+
+set gerr_max [converter_limit ac.gain_error_pct max]
+
+foreach {case point value passes about} {
+    gerr_past_early 100n 0.51 0 {+0.51% at 100 nA beside -0.3% at 300 uA is past the limit}
+    gerr_past_late 300u 0.51 0 {+0.2% at 100 nA and -0.51% at 300 uA is past the limit, on its magnitude}
+    gerr_inside_early 100n 0.49 1 {-0.49% at 100 nA beside +0.2% at 300 uA is inside the limit, on its magnitude}
+    gerr_inside_late 300u 0.49 1 {+0.3% at 100 nA and +0.49% at 300 uA is inside the limit}
+} {
+    test ac-[string map {_ -} $case] "gain_error: $about" -body {
+        set worst [converter_figure ac $case gain_error_pct]
+        list [expr {$worst == [converter_figure ac $case gerr_$point]}] [format %.3f $worst] \
+            [expr {$worst <= $gerr_max}]
+    } -result [list 1 [format %.3f $value] $passes]
+}
+
+test ac-gerr-hand {every point reads the stand-in's A/G - 1 within 0.001 points of a percent} -body {
+    set bad {}
+    foreach case {gerr_past_early gerr_past_late gerr_inside_early gerr_inside_late} {
+        set corners [standin_pwl ac_$case Ba]
+        foreach point $points {
+            set error [converter_figure ac $case gerr_$point]
+            set hand [expr {abs([pwl_at $corners [photocurrent_units $point]])}]
+            if {$error eq "" || abs($error - $hand) > 1e-3} { lappend bad "$case $point $error $hand" }
+        }
+    }
+    return $bad
+} -result {}
+
+test ac-gerr-none {A following G exactly reads a gain error of 0} -body {
+    format %.4f [converter_figure ac inside_late gain_error_pct]
+} -result 0.0000
+
 # noise
 
 set noise_max [converter_limit noise.in_rms_na max]
+set lift_max [converter_limit noise.a_in_mv max]
+
+foreach {case value passes about} {
+    lift_past_above 150.5 0 {A 150.5 mV above IN is past the limit}
+    lift_past_below 150.5 0 {A 150.5 mV below IN is past the limit, on its magnitude}
+    lift_inside_above 149.5 1 {A 149.5 mV above IN is inside the limit}
+    lift_inside_below 149.5 1 {A 149.5 mV below IN is inside the limit, on its magnitude}
+} {
+    test noise-[string map {_ -} $case] "a_in: $about" -body {
+        set lift [converter_figure noise $case a_in_mv]
+        set signed [converter_figure noise $case a_in_signed_mv]
+        list [format %.1f $lift] [format %.1f [expr {abs($signed)}]] [expr {$lift <= $lift_max}]
+    } -result [list $value $value $passes]
+}
+
+test noise-lift-sign {a_in_signed_mv is A - IN, positive with A above} -body {
+    list [expr {[converter_figure noise lift_past_above a_in_signed_mv] > 0}] \
+        [expr {[converter_figure noise lift_past_below a_in_signed_mv] < 0}]
+} -result {1 1}
 
 # current noise of Rt from 30 kHz to 2 MHz, in nA
 proc resistor_noise {case} {
