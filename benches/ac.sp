@@ -9,6 +9,7 @@ Xdut vdd 0 in out iv_converter
 .control
 set num_threads=1
 setplot const
+let setting = 1
 let gains = vector(12) * 0
 let bands = vector(12) * 0
 let errors = vector(12) * 0
@@ -31,19 +32,27 @@ foreach point 10n 30n 100n 300n 1u 3u 10u 30u 100u 150u 200u 300u
       end
       reset
       alter iin dc = $point
-      if $attempt eq 1
+      * a rerun of the first pass starts from another setting
+      let const.setting = $attempt
+      if $?attempt_shift
+        let const.setting = $attempt + $attempt_shift
+        if const.setting gt 5
+          let const.setting = const.setting - 5
+        end
+      end
+      if const.setting eq 1
         option keepopinfo rshunt=1e15 gminfactor=10 reltol=1e-4
       end
-      if $attempt eq 2
+      if const.setting eq 2
         option keepopinfo rshunt=1e15 gminfactor=3 reltol=1e-4
       end
-      if $attempt eq 3
+      if const.setting eq 3
         option keepopinfo rshunt=1e14 gminfactor=10 reltol=1e-4
       end
-      if $attempt eq 4
+      if const.setting eq 4
         option keepopinfo rshunt=1e15 gminfactor=5 reltol=1e-4
       end
-      if $attempt eq 5
+      if const.setting eq 5
         option keepopinfo rshunt=1e15 gminfactor=10 reltol=1e-3
       end
       if $?seeded eq 0

@@ -46,6 +46,7 @@ Xconv vdd_conv 0 in_conv out_conv iv_converter
 .control
 set num_threads=1
 setplot const
+let setting = 1
 let pms = vector(6) * 0
 let bws = vector(6) * 0
 let pm_found = vector(6) * 0
@@ -78,19 +79,27 @@ foreach point 10n 30u 100u 150u 200u 300u
       foreach source iphoto iphoto_closed ibn ibp ibn_closed ibp_closed
         alter $source dc = 0
       end
-      if $attempt eq 1
+      * a rerun of the first pass starts from another setting
+      let const.setting = $attempt
+      if $?attempt_shift
+        let const.setting = $attempt + $attempt_shift
+        if const.setting gt 5
+          let const.setting = const.setting - 5
+        end
+      end
+      if const.setting eq 1
         option gminsteps=1 rshunt=1e15 gminfactor=10 reltol=1e-4
       end
-      if $attempt eq 2
+      if const.setting eq 2
         option gminsteps=1 rshunt=1e15 gminfactor=3 reltol=1e-4
       end
-      if $attempt eq 3
+      if const.setting eq 3
         option gminsteps=1 rshunt=1e14 gminfactor=10 reltol=1e-4
       end
-      if $attempt eq 4
+      if const.setting eq 4
         option gminsteps=1 rshunt=1e15 gminfactor=5 reltol=1e-4
       end
-      if $attempt eq 5
+      if const.setting eq 5
         option gminsteps=1 rshunt=1e15 gminfactor=10 reltol=1e-3
       end
       if $?seeded eq 0

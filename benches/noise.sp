@@ -9,6 +9,7 @@ Xdut vdd 0 in out iv_converter
 .control
 set num_threads=1
 setplot const
+let setting = 1
 let settled = 0
 let tries = 0
 let lift = 0
@@ -21,19 +22,27 @@ foreach attempt 1 2 3 4 5
       alterparam seed_point = 0
     end
     reset
-    if $attempt eq 1
+    * a rerun of the first pass starts from another setting
+    let const.setting = $attempt
+    if $?attempt_shift
+      let const.setting = $attempt + $attempt_shift
+      if const.setting gt 5
+        let const.setting = const.setting - 5
+      end
+    end
+    if const.setting eq 1
       option keepopinfo rshunt=1e15 gminfactor=10 reltol=1e-4
     end
-    if $attempt eq 2
+    if const.setting eq 2
       option keepopinfo rshunt=1e15 gminfactor=3 reltol=1e-4
     end
-    if $attempt eq 3
+    if const.setting eq 3
       option keepopinfo rshunt=1e14 gminfactor=10 reltol=1e-4
     end
-    if $attempt eq 4
+    if const.setting eq 4
       option keepopinfo rshunt=1e15 gminfactor=5 reltol=1e-4
     end
-    if $attempt eq 5
+    if const.setting eq 5
       option keepopinfo rshunt=1e15 gminfactor=10 reltol=1e-3
     end
     if $?seeded eq 0

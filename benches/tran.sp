@@ -12,6 +12,7 @@ Xdut vdd 0 in out iv_converter
 .control
 set num_threads=1
 setplot const
+let setting = 1
 let deltas = vector(2) * 0
 let levels = vector(2) * 0
 let settled = 0
@@ -32,19 +33,27 @@ foreach point 10n 300u
       reset
       alter @iin[sin] = [ $point 5n 40k ]
       alter iin dc = $point
-      if $attempt eq 1
+      * a rerun of the first pass starts from another setting
+      let const.setting = $attempt
+      if $?attempt_shift
+        let const.setting = $attempt + $attempt_shift
+        if const.setting gt 5
+          let const.setting = const.setting - 5
+        end
+      end
+      if const.setting eq 1
         option rshunt=1e15 gminfactor=10 reltol=1e-4
       end
-      if $attempt eq 2
+      if const.setting eq 2
         option rshunt=1e15 gminfactor=3 reltol=1e-4
       end
-      if $attempt eq 3
+      if const.setting eq 3
         option rshunt=1e14 gminfactor=10 reltol=1e-4
       end
-      if $attempt eq 4
+      if const.setting eq 4
         option rshunt=1e15 gminfactor=5 reltol=1e-4
       end
-      if $attempt eq 5
+      if const.setting eq 5
         option rshunt=1e15 gminfactor=10 reltol=1e-3
       end
       if $?seeded eq 0

@@ -60,6 +60,28 @@ def seeds(points):
     return "\n".join(lines) + "\n"
 
 
+def first_pass(title, parts, body, run, shift, top):
+    """One pass without the flag; returns a problem, or None and the settled points."""
+    init = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
+    add = ["set seed_write", "set filetype=ascii"] + ([f"set attempt_shift={shift}"] if shift else [])
+    plain = start_up(init, run / ("plain" if not shift else f"plain_{shift}"), re.compile(r"enable_noisy_r"), add)
+    done = ngspice(plain, deck(title, parts, body), plain)
+    errors = [line for line in done.stdout.split("\n") if ERROR.search(line)]
+    found = sorted(plain.glob("seed_*.raw"), key=lambda path: int(path.stem.split("_")[1]))
+    if done.returncode or errors or not found:
+        return f"{errors[0] if errors else 'no operating point written'}; see {plain}/run.log", None
+    points = [operating_point(path) for path in found]
+    for index, point in enumerate(points):
+        far = {node: volts for node, volts in point.items() if not -0.1 < volts < top}
+        if far:
+            node = max(far, key=lambda name: abs(far[name]))
+            return (f"settled point {index} with {len(far)} nodes past the rails ({node} at {far[node]:.4g} V); "
+                    f"see {plain}/run.log"), None
+    if [int(path.stem.split("_")[1]) for path in found] != list(range(len(found))):
+        return f"settled only the points {[path.stem for path in found]}; see {plain}/run.log", None
+    return None, points
+
+
 def main():
     source = Path(sys.argv[1])
     title, body = source.read_text().split("\n", 1)
@@ -68,32 +90,22 @@ def main():
     parts = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
     init = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
 
-    # pass 1, without the flag
-    plain = start_up(init, run / "plain", re.compile(r"enable_noisy_r"), ["set seed_write", "set filetype=ascii"])
-    done = ngspice(plain, deck(title, parts, body), plain)
-    errors = [line for line in done.stdout.split("\n") if ERROR.search(line)]
-    found = sorted(plain.glob("seed_*.raw"), key=lambda path: int(path.stem.split("_")[1]))
-    if done.returncode or errors or not found:
-        print(f"the pass without enable_noisy_r failed ({errors[0] if errors else 'no operating point written'}); see {plain}/run.log")
-        return 1
-    points = [operating_point(path) for path in found]
-
-    # a state past the rails would only run the flagged pass into its square root
+    # pass 1, without the flag; a point that settles on a state past the rails is
+    # solved again from the deck's next setting, up to once per setting
     top = float(os.environ.get("SIGNOFF_VDD", "3")) + 0.1
-    for index, point in enumerate(points):
-        far = {node: volts for node, volts in point.items() if not -0.1 < volts < top}
-        if far:
-            node = max(far, key=lambda name: abs(far[name]))
-            print(f"the pass without enable_noisy_r settled point {index} with {len(far)} nodes past the rails "
-                  f"({node} at {far[node]:.4g} V); see {plain}/run.log")
-            return 1
-    if [int(path.stem.split("_")[1]) for path in found] != list(range(len(found))):
-        print(f"the pass without enable_noisy_r settled only the points {[path.stem for path in found]}; see {plain}/run.log")
+    for shift in range(5):
+        problem, points = first_pass(title, parts, body, run, shift, top)
+        if problem is None:
+            break
+        print(f"the pass without enable_noisy_r, shift {shift}: {problem}")
+    if problem is not None:
+        print("the pass without enable_noisy_r failed at every setting")
         return 1
+    add = [f"set attempt_shift={shift}"] if shift else []
     (run / "seeds.spice").write_text(seeds(points))
 
     # pass 2, with the start-up file as given
-    flagged = start_up(init, run / "flagged", re.compile(r"^$"), ["set seeded"])
+    flagged = start_up(init, run / "flagged", re.compile(r"^$"), ["set seeded"] + add)
     done = ngspice(flagged, deck(title, parts + [run / "seeds.spice"], body), flagged)
     print(done.stdout, end="")
     fallback = FALLBACK.findall(done.stdout)

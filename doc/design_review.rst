@@ -57,7 +57,7 @@ Findings on the plan
      - minor
      - Rf/(1+A) is 4.84 kOhm at A = 30, not 3 kOhm, so bootstrap leakage is 0.67 dB and the total about 1.0 dB
      - Budget corrected, tracking error carried as its own line (4.9% or less at ss_m40)
-     - On the schematic (SKY130 converter: schematic results, run A: ``signoff sim signoff/iv_sky130.toml op ac noise tran buffer_stab loop_gm --schematic --samples 40`` at 9c8f414): tz_change is 0.261 dB at ss_27 and 0.749 dB in sample 19. The equation (13) study (``tclsh design/iv/analysis/tf.tcl``, tt_27) splits it: the bootstrap leaks 0.002 dB (1 - A/G = 1.5e-4 + j4.9e-4 at 300 uA), and the DC loop gives +0.26 dB, a rise set by the loop OTA's 17 degree lag at 40 kHz. The 4.9% line proved the wrong measure: 1 - A/IN is 7.8% at ss_m40 and 12.8% at ff_m40 with tz_change at 0.26 and 0.22 dB. Not built yet: the bottom plate on G and the extracted layout
+     - On the schematic (SKY130 converter: schematic results, run A: ``signoff sim signoff/iv_sky130.toml op ac noise tran buffer_stab loop_gm --schematic --samples 40`` at 9c8f414): tz_change is 0.261 dB at ss_27 and 0.749 dB in sample 19. The equation (13) study (``tclsh design/iv/analysis/tf.tcl``, tt_27) splits it: the bootstrap leaks 0.002 dB (1 - A/G = 1.5e-4 + j4.9e-4 at 300 uA), and the DC loop gives +0.26 dB, a rise set by the loop OTA's 17 degree lag at 40 kHz. The 4.9% line proved the wrong measure: 1 - A/IN is 7.8% at ss_m40 and 12.8% at ff_m40 with tz_change at 0.26 and 0.22 dB. C's bottom plate lies on IN, not on G: the kit's MIM takes its top plate (capm) first, the schematic writes ``XC_n G IN``, and ``caps_boot`` is drawn the same way (SKY130 converter schematic, Bootstrap capacitor). The plate's 0.17 pF therefore loads IN beside the photodiode and leaves the bootstrap's tracking alone. Not built yet: the extracted layout
    * - R8
      - The dc_shift budget assumed a 1.2 V swing of A
      - minor

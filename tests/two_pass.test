@@ -54,9 +54,11 @@ test two_pass-unsettled {a stand-in that never settles fails before the flagged 
     list $status [regexp {the pass without enable_noisy_r} $output] [regexp -line {^dc_shift_mv = } $output]
 } -result {1 1 0}
 
-test two_pass-far-node {a seed with a node past the rails fails} -body {
-    lassign [two_pass::run far_node] status output
-    list $status [regexp {past the rails} $output]
-} -result {1 1}
+test two_pass-far-node {a seed with a node past the rails at every setting fails after five first passes} -body {
+    lassign [two_pass::run far_node] status output here
+    list $status [regexp {past the rails} $output] [regexp -all {shift \d: settled point} $output] \
+        [regexp {failed at every setting} $output] [file isdirectory [file join $here plain_4]] \
+        [regexp -line {^dc_shift_mv = } $output]
+} -result {1 1 5 1 1 0}
 
 cleanupTests

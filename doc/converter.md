@@ -35,8 +35,8 @@ The deep n-well of the DC path (its NW pin) is tied to VDD inside the converter.
 | Cf | one MIM 9 x 9 um | 0.17 pF | |
 | DC path | `dcpath` | the drawn cell's netlist | |
 | Buffer | `iv_buffer` | complementary folded-cascode input, NMOS common-source output, 50 uA standing | 240 uA |
-| DC-loop OTA | `iv_loop` | degenerated nfet pair, 1:64 split, cascoded output | 0.32 uA |
-| C | 12 x MIM 29 x 29 um, IN to G | 20.4 pF | |
+| DC-loop OTA | `iv_loop` | degenerated nfet pair, 1:136 split through strings of eight units, cascoded output | 0.80 uA |
+| C | 12 x MIM 29 x 29 um, top plate on G, bottom plate on IN | 20.4 pF | |
 
 The supply budget of the plan was 0.65 mA; the schematic draws 0.36 mA at tt_27 and 0.43 mA at ff_85 (op bench, run a0fb732). The block currents in the table are from a probe of the same netlist at tt_27.
 
@@ -52,7 +52,11 @@ Rf is sized from its lowest corner including temperature (finding R5). The kit's
 
 The plan's hand figure for res low at 85 C was 0.785 of nominal. The card gives 0.740, because its tc1 is -1.47e-3 - 5e-7 rs per kelvin and res low is 0.85, not 0.91. With 118.3 kOhm and the TIA's loop gain of about 48, the 40 kHz transimpedance at ff_85 would be 101.2 dBOhm, still above 100. The corner runs read 102.4 dBOhm there.
 
-Cf was chosen with ideal stand-ins for the buffer and the loop as the smallest MIM that keeps the closed loop's peaking under 0.5 dB at every corner; with the real blocks the largest peaking over the nine corners, 40 samples and six points is 0.39 dB (same run as the results below). With 0.17 pF the input pole (Rf with the 5 pF photodiode) and the OTA's gain-bandwidth (about 60 MHz by hand) set the upper edge at 3.3 to 5.8 MHz.
+Cf was chosen with ideal stand-ins for the buffer and the loop as the smallest MIM that keeps the closed loop's peaking under 0.5 dB at every corner; with the real blocks the largest peaking over the nine corners, 40 samples and six points is 0.39 dB (same run as the results below). With 0.17 pF the input pole (Rf with the 5 pF photodiode) and the OTA's gain-bandwidth set the upper edge at 3.3 to 5.8 MHz. The gain-bandwidth is gm1/(2 pi c_out) = 782 uS/(2 pi x 1.03 pF), about 120 MHz at tt_27, where c_out is the bench's 1 pF load plus the drains on OUT (Equation (13) beside the SKY130 converter). The feedback factor Cf/(Cf + c_in) is about 1/31 with c_in = 5.15 pF, which puts the closed loop near 3.9 MHz.
+
+### Bootstrap capacitor
+
+The kit's cap_mim_m3_1 takes its top plate (capm, strapped on metal4) first and its bottom plate (metal3) second, so `XC_n G IN` puts the top plate on G and the bottom plate on IN. The bottom plate's capacitance to the substrate, about 125 fF by area plus its fringe, therefore sits on IN. The kit's model leaves it out, so the schematic has none of it. The layout keeps the same orientation (`caps_boot`, IN on the bottom plate), which measured 0.167 pF on IN and 0.028 pF on G extracted (MIM capacitor arrays, Results). On IN the plate adds about 3% to the photodiode's 5 pF. On G it would divide the bootstrap: G would follow IN by C/(C + C_plate), 0.992 with 0.17 pF, an in-phase tracking error of 0.8% on its own, larger than the buffer's whole gain-error bound of 0.5%.
 
 ### Bootstrap buffer
 
@@ -60,7 +64,9 @@ The buffer follows G from 2.19 V (10 nA) down to about 0.55 V (300 uA) and 0.45 
 
 ### DC-loop OTA
 
-The loop's crossover at 300 uA must stay at or below 10 kHz on the fastest case, which needs Gm of 12 nS or less (finding R1). The pair runs from two 160 nA tails with 2.52 MOhm of res_xhigh_po between its sources, and each side's 64 PMOS load units are copied into the output by one unit, so Gm is about 1/(64 (n R/2 + 1/gm)) with n = 1.25 for the pair's body effect. Gm then follows 1/R, which tracks Rf over the resistor corners. The output units are cascoded, which gives a DC gain above 500 at every corner and output level. `make analysis` prints the hand figure beside the bench: 8.01 against 7.96 nS at tt_27 and 9.31 against 9.26 nS at ff_m40. A probe of the loop_gm bench with the sheet resistance scaled by the card's coefficient, as `res_tc.tcl` does it (the probe deck is not in the repository), read at most 10.1 nS, at ff_85.
+The loop's crossover at 300 uA must stay at or below 10 kHz on the fastest case, which needs Gm of 12 nS or less (finding R1). One tail of 640 nA feeds the middle of 16 res_xhigh_po units of 20 um between the pair's sources, and the pair is four 10/2 nfets a side. Each side's load is 17 PMOS diode units of 1/12, copied into the output by a string of eight such units in series, a split of 1:136. Gm then follows 1/R, which tracks Rf over the resistor corners. The output units are cascoded, which gives a DC gain above 600 at every corner and output level. An NMOS follower of 160 nA drives the sink mirror's gates, so the 2 nA copies do not have to charge them.
+
+The loop holds OUT at VREF plus this OTA's offset, so Rf carries the offset and at 10 nA the DC path multiplies it by about 6.2 onto A - IN (design review R13). The first cell copied each side's 64 load units by one unit at 2.5 nA, deep in weak inversion, and its offset sigma was 41 mV. A string of eight units averages eight thresholds and the sink mirror's 20 units in parallel twenty, so the hand budget (`design/studies/loop_offset/budget.py`) falls from 39 to 8.3 mV and 40 samples read 7.5 mV at tt_27, 6.5 mV at tt_85 and 6.0 mV at ff_85 (`design/studies/loop_offset/`, runs `before.mc` and `final.mc`). A single tail into the middle of the resistor keeps tail mismatch out of the offset. The strings cost speed. The OTA's current lags OUT by 27 degrees at 40 kHz where the first cell lagged 17, and tz_change at the corners rises from 0.26 to about 0.47 dB (Equation (13) beside the SKY130 converter, item 4). Longer units buy offset for phase: strings of 1/13 units read 7.1 mV at 30 degrees. Gm reads 7.94 nS at tt_27 and 9.69 nS at ff_85 on the loop_gm bench. The hand comparison in `make analysis` (`design/iv/analysis/loop_gm.tcl`) still holds the first cell's device figures and is out of date until it takes them from a run.
 
 ## Benches
 
@@ -108,7 +114,7 @@ The figures are from the clean-clone CI run at ea5db51, which adds the resistor 
 
 The last five are rows of our own. Until the converter layout exists they are stretch rows, and a goal holds the schematic figure of each to its bound, because the layout item of a row cannot stand on the locked pending list. Every layout item of the specification's rows stands on `signoff/pending`.
 
-dc_shift is far below the plan's 45 mV because the loop OTA's gain is above 500, not 40. Under mismatch, the loop's offset (sigma 34 mV) appears on OUT, and Rf carries the difference between it and the TIA's offset, which at 10 nA exceeds the photocurrent and lifts A up to 0.39 V above IN (design review R13). That is where tz_change rises from 0.26 dB at the corners to 0.75 dB in the samples. The noise row leaves out the thermal noise of every res_xhigh_po body (design review R14); with Rf's and the path's added by hand the worst corner is 0.92 nA. Every figure is on the schematic; the extracted layout will add the isolated well's junction on A, the MIM bottom plate on G and the resistors' wiring.
+dc_shift is far below the plan's 45 mV because the loop OTA's gain is above 500, not 40. Under mismatch, the loop's offset (sigma 34 mV) appears on OUT, and Rf carries the difference between it and the TIA's offset, which at 10 nA exceeds the photocurrent and lifts A up to 0.39 V above IN (design review R13). That is where tz_change rises from 0.26 dB at the corners to 0.75 dB in the samples. The noise row leaves out the thermal noise of every res_xhigh_po body (design review R14); with Rf's and the path's added by hand the worst corner is 0.92 nA. Every figure is on the schematic; the extracted layout will add the isolated well's junction on A, the MIM bottom plate on IN and the resistors' wiring.
 
 The margins over every corner, sample and crossing, the budgets against these figures, and the second simulations of noise and dc_shift are in "SKY130 converter: schematic results over corners and mismatch" and "SKY130 converter: crossings". Equation (13) of the combined-compensation paper is set beside this circuit in "Equation (13) beside the SKY130 converter".
 

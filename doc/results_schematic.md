@@ -42,7 +42,7 @@ Notes on the table:
 | Figure | Plan | tt_27 (A) | Worst (A) | What the numbers say |
 |---|---|---|---|---|
 | Transimpedance, 10 nA | 103 dBOhm, with A >= 30 | 103.90 | 102.44 (ff_85) | As planned. The TIA's loop gain is 54 (equation (13) study), and the low corner is Rf's (R5) |
-| Change 10 nA to 300 uA | 1.0 dB: 0.7 bootstrap leakage, 0.26 loop, 0.1 bottom plate; total tracking error at or below 4.9% at ss_m40 | 0.258 | 0.261 (ss_27), 0.749 (sample 19) | **The budget is wrong in make-up.** Bootstrap leakage is 0.002 dB: the buffer's 1 - A/G is 1.5e-4 + j4.9e-4 at 300 uA. The whole 0.26 dB is the loop, and it raises the gain rather than lowering it (Equation (13) beside the SKY130 converter, "Where the paper's model and our circuit differ", item 4). The 4.9% tracking line is the wrong measure. \|1 - A/IN\| at 40 kHz and 300 uA is 7.8% at tt_27 and ss_m40 and 12.8% at ff_m40, yet tz_change is 0.22 to 0.26 dB there: most of it is in quadrature, and its real part is negative. The bottom plate is not in the schematic yet |
+| Change 10 nA to 300 uA | 1.0 dB: 0.7 bootstrap leakage, 0.26 loop, 0.1 bottom plate; total tracking error at or below 4.9% at ss_m40 | 0.258 | 0.261 (ss_27), 0.749 (sample 19) | **The budget is wrong in make-up.** Bootstrap leakage is 0.002 dB: the buffer's 1 - A/G is 1.5e-4 + j4.9e-4 at 300 uA. The whole 0.26 dB is the loop, and it raises the gain rather than lowering it (Equation (13) beside the SKY130 converter, "Where the paper's model and our circuit differ", item 4). The 4.9% tracking line is the wrong measure. \|1 - A/IN\| at 40 kHz and 300 uA is 7.8% at tt_27 and ss_m40 and 12.8% at ff_m40, yet tz_change is 0.22 to 0.26 dB there: most of it is in quadrature, and its real part is negative. The bottom plate is not in the schematic yet, and it lies on IN, where it adds to the photodiode's capacitance instead of dividing the bootstrap |
 | Bandwidth | 3 MHz at 10 nA, 2.4 MHz at 300 uA on ss_m40 | 4.29 | 3.31 (ss_85) | Better than planned. The slowest corner is ss_85, not ss_m40 (4.20 MHz at 10 nA, 3.84 at 300 uA there). The passives set it (Crossings) |
 | DC shift | 45 mV at a loop gain of 40 | 0.52 | 0.65 (ss_m40), 0.77 (sample 14) | The budget took the least gain the loop is allowed. The loop OTA's DC gain is 524 to 1935 with its output at 0.45 V and 2300 to 3100 at 1.3 and 2.2 V, over which G swings (2.15 V at 10 nA, about 0.7 V at 300 uA). At tt_27, 1.46 V over gains of 1227 to 2736 is 0.5 to 0.6 mV; 0.516 mV was measured |
 | Input noise | 0.9 nA: Rf 0.46, OTA at 10 nV/rtHz times 2 pi f Cin 0.67, ladder 0.18, flicker and VREF the rest | 0.617 (.noise), 0.785 with the bodies | 0.725 (ss_85), 0.925 with the bodies (ff_85) | **The budget is wrong in make-up**, and the simulator leaves out two of its terms. The TIA's thermal noise is 0.34 nA by hand (en = 6.2 nV/rtHz) and 0.45 nA in .noise, and its flicker adds 0.39 nA. Rf and the ladder give 0.45 and 0.18 nA by hand, but 0.044 and 0.018 nA in .noise (R14). The plan's total of 0.9 nA holds once the bodies are added (0.79 nA) |
