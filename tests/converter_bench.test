@@ -272,10 +272,10 @@ set noise_max [converter_limit noise.in_rms_na max]
 set lift_max [converter_limit noise.a_in_mv max]
 
 foreach {case value passes about} {
-    lift_past_above 150.5 0 {A 150.5 mV above IN is past the limit}
-    lift_past_below 150.5 0 {A 150.5 mV below IN is past the limit, on its magnitude}
-    lift_inside_above 149.5 1 {A 149.5 mV above IN is inside the limit}
-    lift_inside_below 149.5 1 {A 149.5 mV below IN is inside the limit, on its magnitude}
+    lift_past_above 200.5 0 {A 200.5 mV above IN is past the limit}
+    lift_past_below 200.5 0 {A 200.5 mV below IN is past the limit, on its magnitude}
+    lift_inside_above 199.5 1 {A 199.5 mV above IN is inside the limit}
+    lift_inside_below 199.5 1 {A 199.5 mV below IN is inside the limit, on its magnitude}
 } {
     test noise-[string map {_ -} $case] "a_in: $about" -body {
         set lift [converter_figure noise $case a_in_mv]

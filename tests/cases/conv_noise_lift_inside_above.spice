@@ -1,10 +1,10 @@
-* noise stand-in: A 149.5 mV above IN at 10 nA, and 1.98 nA of current noise from Rt
+* noise stand-in: A 199.5 mV above IN at 10 nA, and 1.98 nA of current noise from Rt
 .subckt iv_converter VDD VSS IN OUT
 Rt IN mid 8329.5
 Vmid mid VSS 1
 Eout OUT VSS IN VSS 1
 * buffer nets where the benches look for them
-Ba A VSS V = v(IN) + 0.1495
+Ba A VSS V = v(IN) + 0.1995
 Vg G VSS 1
 Xref VREF VSS standin_ref
 .ends iv_converter
