@@ -103,11 +103,11 @@ Findings from the built cells
      - Every bench solves each point from a clean circuit with gmin stepping and 1 fS shunts (10 fS in one retry), checks that OUT, IN, A and G are inside the rails and VREF on its tap, and solves again with other gmin-stepping settings. MOS devices carry junction areas in every netlist
      - ``tests/converter_bench.test`` (a stand-in of each bench that breaks the check must print no figure). ``signoff run`` at a0fb732: every corner and all 40 samples settle, with at most 2 extra solves in a run (``op_solves``). The tran bench checked its first time point only after the transient, and one false start (tt_m40, mismatch sample 9, IN at 70.8 kV) ran for 30 minutes until signoff stopped it; it now solves and checks an op first (SKY130 converter: schematic results, mismatch and the tran bench). A .dc sweep that starts each point from the last lands on a false state at 2 of its 47 points (``dc_sweep.tcl``), so continuation is no cure either
    * - R13
-     - The DC-loop OTA's offset drives a DC current through Rf at low light
-     - minor
-     - The loop holds OUT at VREF plus its own offset (sigma 34 mV) and the TIA holds IN at VREF plus its offset, so Rf carries their difference, about 0.2 uA per 34 mV. At 10 nA that is 20 times the photocurrent, and the path carries it backwards with A up to 2.58 V, 0.39 V above IN (40 samples at tt_27). tz_change under mismatch reads 0.75 dB against 0.26 dB at the corners
-     - None yet. A lower-offset loop OTA (larger output units) or a trim would remove it; every row holds with it
-     - Rows ``tz_change_mc`` and ``dc_shift_mc`` on the schematic (0.75 dB, 0.77 mV). Where the extra 0.5 dB comes from has not been studied yet
+     - The DC-loop OTA's offset forward-biases the path's junction at low light
+     - serious
+     - The loop holds OUT at VREF plus its own offset and the TIA holds IN at VREF plus its offset, so Rf carries their difference, and at 10 nA the path multiplies it by R_path/Rf, about 6.2, onto A - IN. With the first loop OTA (offset sigma 41 mV, most of it from four 2.5 nA output units in deep weak inversion) a -100 mV offset at tt_85 put A 0.32 V above IN. MN2's n+ drains then conduct into the isolated p-well on A, which in silicon is the emitter of an n+ / p-well / deep n-well NPN with its collector on VDD that no model or extraction holds, and the noise rose from 0.704 to 0.955 nA. Over 40 samples at tt_85 and ff_85 A reached 290 mV above IN (ff_85 sample 14) and 424 mV below it (tt_85 sample 3; ``signoff sim`` of the noise bench on the first cells, run ``before``). The rows ran their samples only at tt_27, where the junction carries 0.1 nA at 0.25 V against 30 nA at 85 C (``tclsh design/studies/drain_junction.tcl``). An earlier version of this finding blamed tz_change under mismatch on the offset. That was wrong: a -100 mV offset at tt_85 leaves tz at 10 nA, 100 nA and 1 uA within 0.005 dB, and the samples' tz_change comes from the buffer (R23)
+     - ``iv_loop`` copies each side's 17 load units by a string of eight units in series (a 1:136 split), with a single tail into the middle of the degeneration and a 20-unit sink mirror driven by a follower. The offset sigma falls to 7.5 mV at tt_27 (6.5 at tt_85, 6.0 at ff_85) and the hand budget to 8.3 mV; Gm is 9.69 nS at ff_85 and the gain at least 668 (``design/studies/loop_offset/``). The strings add 10 degrees of lag at 40 kHz, and tz_change at the corners rises from 0.26 to about 0.47 dB
+     - Rows ``loop_offset`` (sigma over 40 samples at tt_27, 10 mV), ``a_in_lift`` and ``a_in_lift_mc`` (\|A - IN\| at 10 nA, 200 mV, at the corners and over 40 samples at tt_85 and ff_85) and ``noise_hot_mc`` (2 nA over the same samples). With the new OTA \|A - IN\| reads at most 169 mV at 85 C, with A below IN (tt_85 sample 7), and at most 83 mV with A above IN (tt_85 sample 12), where the drains carry under 0.3 nA; the hot noise is at most 0.93 nA against 0.99 nA before (run ``newloop``: ``signoff sim`` of the noise bench at f0edc7a). ``tests/loop_gm.test`` and ``tests/converter_bench.test`` hold stand-ins for the offset and A - IN figures. Not built yet: the extracted layout
    * - R14
      - .noise gives the kit's res_xhigh_po body no thermal noise
      - serious
@@ -162,6 +162,12 @@ Findings from the built cells
      - The bench held G at levels read at tt_27, 0.55 V at 300 uA, where the converter sits at 0.64 to 0.86 V over the corners. pm_min and bw_min took only 10 nA and 300 uA, so the hand-over at ff_85 was never benched
      - The deck solves the whole converter at the same corner first, with the buffer's circuits off, and benches the buffer at the G it settles to, at 10 nA and at 30, 100, 150, 200 and 300 uA. pm_min and bw_min_mhz are the least over all six
      - ``tests/buffer_stab.test`` (stand-ins with the least margin and the least bandwidth at either end, a point without a 0 dB crossing, and a converter that never settles). At the nine corners the least margin is 73.5 degrees at ff_85 and the least bandwidth 82.8 MHz at ss_85, against 55 degrees and 50 MHz (``signoff run signoff/iv_sky130.toml`` with the twelve points and the temperature include, on the commit that adds them)
+   * - R23
+     - The buffer's gain departs from 1 across its tail hand-over under mismatch
+     - serious
+     - In ``iv_buffer`` the tail current moves from the PMOS to the NMOS pair over a narrow range of G, and each pair has its own offset, so the buffer's offset moves with G and A/G departs from 1 in phase with the signal. The second review's sample drawn with seed 19 at tt_27 read A/G = 1.0235 at 100 uA against 1.0006 nominal, and tz at 100 uA 104.49 against 104.12 dBOhm; at ff_85 the hand-over moves to 160 to 200 uA, and 10 or 15 mV more on the NMOS pair's offset gave a tz_change of 0.74 or 1.00 dB. This, not the loop offset, lifts tz_change from 0.26 dB at the corners to 0.75 dB in the samples. The ac bench now prints \|A/G - 1\| at 40 kHz at every DC point: over 40 samples at tt_27 it reaches 6.2% (sample 1) and 4.4% at 100 uA (sample 19), against 0.04% nominal (``signoff sim`` of the ac bench, run ``gerr_try``, on the first loop OTA).
+     - Not repaired yet. A wider hand-over (degeneration in XM4's source) and larger input devices and folded loads are being sized against the row; the complementary stage of the plan stays
+     - Rows ``buffer_gain_error`` (0.5% at the nine corners) and ``buffer_gain_error_mc`` (40 samples at tt_27 and ff_85). Both schematic items miss and stand on ``signoff/pending`` as unmet. ``tests/converter_bench.test`` holds stand-ins with 0.51% and 0.49% at 100 nA and at 300 uA, of either sign
 
 Cases from the second review
 ----------------------------

@@ -114,7 +114,7 @@ The figures are from the clean-clone CI run at ea5db51, which adds the resistor 
 
 The last five are rows of our own. Until the converter layout exists they are stretch rows, and a goal holds the schematic figure of each to its bound, because the layout item of a row cannot stand on the locked pending list. Every layout item of the specification's rows stands on `signoff/pending`.
 
-dc_shift is far below the plan's 45 mV because the loop OTA's gain is above 500, not 40. Under mismatch, the loop's offset (sigma 34 mV) appears on OUT, and Rf carries the difference between it and the TIA's offset, which at 10 nA exceeds the photocurrent and lifts A up to 0.39 V above IN (design review R13). That is where tz_change rises from 0.26 dB at the corners to 0.75 dB in the samples. The noise row leaves out the thermal noise of every res_xhigh_po body (design review R14); with Rf's and the path's added by hand the worst corner is 0.92 nA. Every figure is on the schematic; the extracted layout will add the isolated well's junction on A, the MIM bottom plate on IN and the resistors' wiring.
+dc_shift is far below the plan's 45 mV because the loop OTA's gain is above 500, not 40. Under mismatch, the loop's offset appears on OUT, and Rf carries the difference between it and the TIA's offset. With the first loop OTA (sigma 41 mV) that current exceeded the photocurrent at 10 nA and lifted A up to 0.29 V above IN at 85 C, into the path's drain junctions (design review R13). The present OTA holds A within 83 mV above IN and 169 mV below it over 40 samples at tt_85 and ff_85. tz_change rises from 0.26 dB at the corners to 0.75 dB in the samples for another reason: the buffer's gain A/G departs from 1 across its tail hand-over, by up to 6% in the samples (design review R23). The noise row leaves out the thermal noise of every res_xhigh_po body (design review R14); with Rf's and the path's added by hand the worst corner is 0.92 nA. Every figure is on the schematic; the extracted layout will add the isolated well's junction on A, the MIM bottom plate on IN and the resistors' wiring.
 
 The margins over every corner, sample and crossing, the budgets against these figures, and the second simulations of noise and dc_shift are in "SKY130 converter: schematic results over corners and mismatch" and "SKY130 converter: crossings". Equation (13) of the combined-compensation paper is set beside this circuit in "Equation (13) beside the SKY130 converter".
 

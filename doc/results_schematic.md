@@ -92,7 +92,7 @@ The sweep drives IN with 10^v(x) A and runs it in 0.1-decade steps from 10 nA to
 ## Mismatch and the tran bench
 
 - **tran sample 9 (run A).** At tt_m40, mismatch sample 9 of the tran bench started from a false initial solution with IN at 70.8 kV. It was still running when signoff stopped it after 30 minutes. The tran bench now solves an op with the same settings first, checks it, and runs the transient only on a state that passes. In run B the same sample refused one false solve and finished in the usual time (103.99 dBOhm at 10 nA). The tran bench has no mismatch row, so CI never ran that sample.
-- **tz_change under mismatch (R13).** tz_change under mismatch reaches 0.75 dB against 0.26 dB at the corners. The loop OTA's offset (R13) drives a DC current through Rf and the path at low light. It is the row with the least relative margin under mismatch, half its limit.
+- **tz_change under mismatch (R23).** tz_change under mismatch reaches 0.75 dB against 0.26 dB at the corners. The cause is the buffer's tail hand-over: each input pair has its own offset, so A/G departs from 1 where the tail moves between them (design review R23). An earlier version of this note blamed the loop OTA's offset. That offset does drive a DC current through Rf and the path at low light (R13), but a -100 mV loop offset at tt_85 leaves tz at 10 nA, 100 nA and 1 uA within 0.005 dB. It is the row with the least relative margin under mismatch, half its limit.
 
 ## Crossings
 
