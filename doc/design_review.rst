@@ -106,8 +106,8 @@ Findings from the built cells
      - The DC-loop OTA's offset forward-biases the path's junction at low light
      - serious
      - The loop holds OUT at VREF plus its own offset and the TIA holds IN at VREF plus its offset, so Rf carries their difference, and at 10 nA the path multiplies it by R_path/Rf, about 6.2, onto A - IN. With the first loop OTA (offset sigma 41 mV, most of it from four 2.5 nA output units in deep weak inversion) a -100 mV offset at tt_85 put A 0.32 V above IN. MN2's n+ drains then conduct into the isolated p-well on A, which in silicon is the emitter of an n+ / p-well / deep n-well NPN with its collector on VDD that no model or extraction holds, and the noise rose from 0.704 to 0.955 nA. Over 40 samples at tt_85 and ff_85 A reached 290 mV above IN (ff_85 sample 14) and 424 mV below it (tt_85 sample 3; ``signoff sim`` of the noise bench on the first cells, run ``before``). The rows ran their samples only at tt_27, where the junction carries 0.1 nA at 0.25 V against 30 nA at 85 C (``tclsh design/studies/drain_junction.tcl``). An earlier version of this finding blamed tz_change under mismatch on the offset. That was wrong: a -100 mV offset at tt_85 leaves tz at 10 nA, 100 nA and 1 uA within 0.005 dB, and the samples' tz_change comes from the buffer (R23)
-     - ``iv_loop`` copies each side's 17 load units by a string of eight units in series (a 1:136 split), with a single tail into the middle of the degeneration and a 20-unit sink mirror driven by a follower. The offset sigma falls to 7.5 mV at tt_27 (6.5 at tt_85, 6.0 at ff_85) and the hand budget to 8.3 mV; Gm is 9.69 nS at ff_85 and the gain at least 668 (``design/studies/loop_offset/``). The strings add 10 degrees of lag at 40 kHz, and tz_change at the corners rises from 0.26 to about 0.47 dB
-     - Rows ``loop_offset`` (sigma over 40 samples at tt_27, 10 mV), ``a_in_lift`` and ``a_in_lift_mc`` (\|A - IN\| at 10 nA, 200 mV, at the corners and over 40 samples at tt_85 and ff_85) and ``noise_hot_mc`` (2 nA over the same samples). With the new OTA \|A - IN\| reads at most 169 mV at 85 C, with A below IN (tt_85 sample 7), and at most 83 mV with A above IN (tt_85 sample 12), where the drains carry under 0.3 nA; the hot noise is at most 0.93 nA against 0.99 nA before (run ``newloop``: ``signoff sim`` of the noise bench at f0edc7a). ``tests/loop_gm.test`` and ``tests/converter_bench.test`` hold stand-ins for the offset and A - IN figures. Not built yet: the extracted layout
+     - Sized, not yet in the product. The cell ``design/studies/loop_offset/iv_loop_strings.spice`` copies each side's 17 load units by a string of eight units in series (a 1:136 split), with a single tail into the middle of the degeneration and a 20-unit sink mirror driven by a follower. The offset sigma falls to 7.5 mV at tt_27 (6.5 at tt_85, 6.0 at ff_85) and the hand budget to 8.3 mV; Gm is 9.69 nS at ff_85 and the gain at least 668. The strings add 10 degrees of lag at 40 kHz, and tz_change at the corners rises from 0.26 to about 0.47 dB. In the CI run at 5f16af5 its tran bench was voided at ss_27 and ss_m40 by a res_xhigh_po body out of range after a time step too small, so ``iv_loop`` is still the first cell
+     - Rows ``loop_offset`` (sigma over 40 samples at tt_27, 10 mV), ``a_in_lift`` and ``a_in_lift_mc`` (\|A - IN\| at 10 nA, 200 mV, at the corners and over 40 samples at tt_85 and ff_85) and ``noise_hot_mc`` (2 nA over the same samples). With the string cell \|A - IN\| reads at most 169 mV at 85 C, with A below IN (tt_85 sample 7), and at most 83 mV with A above IN (tt_85 sample 12), where the drains carry under 0.3 nA; the hot noise is at most 0.93 nA against 0.99 nA before (run ``newloop``: ``signoff sim`` of the noise bench at f0edc7a). ``tests/loop_gm.test`` and ``tests/converter_bench.test`` hold stand-ins for the offset and A - IN figures. With the first cell in the product, ``loop_offset`` and ``a_in_lift_mc`` miss and stand on ``signoff/pending`` as unmet. Not built yet: the extracted layout
    * - R14
      - .noise gives the kit's res_xhigh_po body no thermal noise
      - serious

@@ -35,7 +35,7 @@ The deep n-well of the DC path (its NW pin) is tied to VDD inside the converter.
 | Cf | one MIM 9 x 9 um | 0.17 pF | |
 | DC path | `dcpath` | the drawn cell's netlist | |
 | Buffer | `iv_buffer` | complementary folded-cascode input, NMOS common-source output, 50 uA standing | 240 uA |
-| DC-loop OTA | `iv_loop` | degenerated nfet pair, 1:136 split through strings of eight units, cascoded output | 0.80 uA |
+| DC-loop OTA | `iv_loop` | degenerated nfet pair, 1:64 split, cascoded output | 0.32 uA |
 | C | 12 x MIM 29 x 29 um, top plate on G, bottom plate on IN | 20.4 pF | |
 
 The supply budget of the plan was 0.65 mA; the schematic draws 0.36 mA at tt_27 and 0.43 mA at ff_85 (op bench, run a0fb732). The block currents in the table are from a probe of the same netlist at tt_27.
@@ -64,9 +64,9 @@ The buffer follows G from 2.19 V (10 nA) down to about 0.55 V (300 uA) and 0.45 
 
 ### DC-loop OTA
 
-The loop's crossover at 300 uA must stay at or below 10 kHz on the fastest case, which needs Gm of 12 nS or less (finding R1). One tail of 640 nA feeds the middle of 16 res_xhigh_po units of 20 um between the pair's sources, and the pair is four 10/2 nfets a side. Each side's load is 17 PMOS diode units of 1/12, copied into the output by a string of eight such units in series, a split of 1:136. Gm then follows 1/R, which tracks Rf over the resistor corners. The output units are cascoded, which gives a DC gain above 600 at every corner and output level. An NMOS follower of 160 nA drives the sink mirror's gates, so the 2 nA copies do not have to charge them.
+The loop's crossover at 300 uA must stay at or below 10 kHz on the fastest case, which needs Gm of 12 nS or less (finding R1). The pair runs from two 160 nA tails with 2.52 MOhm of res_xhigh_po between its sources, and each side's 64 PMOS load units are copied into the output by one unit, so Gm is about 1/(64 (n R/2 + 1/gm)) with n = 1.25 for the pair's body effect. Gm then follows 1/R, which tracks Rf over the resistor corners. The output units are cascoded, which gives a DC gain above 500 at every corner and output level. `make analysis` prints the hand figure beside the bench: 8.01 against 7.96 nS at tt_27 and 9.31 against 9.26 nS at ff_m40. A probe of the loop_gm bench with the sheet resistance scaled by the card's coefficient, as `res_tc.tcl` does it (the probe deck is not in the repository), read at most 10.1 nS, at ff_85.
 
-The loop holds OUT at VREF plus this OTA's offset, so Rf carries the offset and at 10 nA the DC path multiplies it by about 6.2 onto A - IN (design review R13). The first cell copied each side's 64 load units by one unit at 2.5 nA, deep in weak inversion, and its offset sigma was 41 mV. A string of eight units averages eight thresholds and the sink mirror's 20 units in parallel twenty, so the hand budget (`design/studies/loop_offset/budget.py`) falls from 39 to 8.3 mV and 40 samples read 7.5 mV at tt_27, 6.5 mV at tt_85 and 6.0 mV at ff_85 (`design/studies/loop_offset/`, runs `before.mc` and `final.mc`). A single tail into the middle of the resistor keeps tail mismatch out of the offset. The strings cost speed. The OTA's current lags OUT by 27 degrees at 40 kHz where the first cell lagged 17, and tz_change at the corners rises from 0.26 to about 0.47 dB (Equation (13) beside the SKY130 converter, item 4). Longer units buy offset for phase: strings of 1/13 units read 7.1 mV at 30 degrees. Gm reads 7.94 nS at tt_27 and 9.69 nS at ff_85 on the loop_gm bench. The hand comparison in `make analysis` (`design/iv/analysis/loop_gm.tcl`) still holds the first cell's device figures and is out of date until it takes them from a run.
+The loop holds OUT at VREF plus this OTA's offset, so Rf carries the offset and at 10 nA the DC path multiplies it by about 6.2 onto A - IN (design review R13). This cell copies each side's 64 load units by one unit at 2.5 nA, deep in weak inversion, and its offset sigma is 41 mV over 40 samples at tt_27. A repaired cell is sized in `design/studies/loop_offset/` (`iv_loop_strings.spice`) but is not in the product yet. It copies each side's 17 load units of 1/12 by a string of eight such units in series (a 1:136 split), feeds one 640 nA tail into the middle of the degeneration, and drives a 20-unit sink mirror from a follower. Its hand budget falls from 39 to 8.3 mV, and 40 samples read 7.5 mV at tt_27, 6.5 mV at tt_85 and 6.0 mV at ff_85 (study runs `before.mc` and `final.mc`). With it the noise bench held A within 83 mV above IN and 169 mV below it over 40 samples at tt_85 and ff_85 (`signoff sim` at f0edc7a, run `newloop`), against 290 mV above and 424 mV below with this cell. The strings cost speed: the OTA's current lags OUT by 27 degrees at 40 kHz where this cell lags 17, and tz_change at the corners rises from 0.26 to about 0.47 dB. In the CI run at 5f16af5 its tran bench printed "out of range for sqrt" from the buffer's XR1 body after a time step too small at 3.4 us, at ss_27 and ss_m40, and the 300 uA transient read 80 dB against 107 dB from .ac, so the cell went back to the study until that is understood.
 
 ## Benches
 
@@ -114,7 +114,7 @@ The figures are from the clean-clone CI run at ea5db51, which adds the resistor 
 
 The last five are rows of our own. Until the converter layout exists they are stretch rows, and a goal holds the schematic figure of each to its bound, because the layout item of a row cannot stand on the locked pending list. Every layout item of the specification's rows stands on `signoff/pending`.
 
-dc_shift is far below the plan's 45 mV because the loop OTA's gain is above 500, not 40. Under mismatch, the loop's offset appears on OUT, and Rf carries the difference between it and the TIA's offset. With the first loop OTA (sigma 41 mV) that current exceeded the photocurrent at 10 nA and lifted A up to 0.29 V above IN at 85 C, into the path's drain junctions (design review R13). The present OTA holds A within 83 mV above IN and 169 mV below it over 40 samples at tt_85 and ff_85. tz_change rises from 0.26 dB at the corners to 0.75 dB in the samples for another reason: the buffer's gain A/G departs from 1 across its tail hand-over, by up to 6% in the samples (design review R23). The noise row leaves out the thermal noise of every res_xhigh_po body (design review R14); with Rf's and the path's added by hand the worst corner is 0.92 nA. Every figure is on the schematic; the extracted layout will add the isolated well's junction on A, the MIM bottom plate on IN and the resistors' wiring.
+dc_shift is far below the plan's 45 mV because the loop OTA's gain is above 500, not 40. Under mismatch, the loop's offset appears on OUT, and Rf carries the difference between it and the TIA's offset. With the first loop OTA (sigma 41 mV) that current exceeded the photocurrent at 10 nA and lifted A up to 0.29 V above IN at 85 C, into the path's drain junctions (design review R13). The repaired cell of the loop OTA study, not yet in the product, held A within 83 mV above IN and 169 mV below it over 40 samples at tt_85 and ff_85. tz_change rises from 0.26 dB at the corners to 0.75 dB in the samples for another reason: the buffer's gain A/G departs from 1 across its tail hand-over, by up to 6% in the samples (design review R23). The noise row leaves out the thermal noise of every res_xhigh_po body (design review R14); with Rf's and the path's added by hand the worst corner is 0.92 nA. Every figure is on the schematic; the extracted layout will add the isolated well's junction on A, the MIM bottom plate on IN and the resistors' wiring.
 
 The margins over every corner, sample and crossing, the budgets against these figures, and the second simulations of noise and dc_shift are in "SKY130 converter: schematic results over corners and mismatch" and "SKY130 converter: crossings". Equation (13) of the combined-compensation paper is set beside this circuit in "Equation (13) beside the SKY130 converter".
 
