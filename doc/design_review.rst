@@ -168,6 +168,12 @@ Findings from the built cells
      - In ``iv_buffer`` the tail current moves from the PMOS to the NMOS pair over a narrow range of G, and each pair has its own offset, so the buffer's offset moves with G and A/G departs from 1 in phase with the signal. The second review's sample drawn with seed 19 at tt_27 read A/G = 1.0235 at 100 uA against 1.0006 nominal, and tz at 100 uA 104.49 against 104.12 dBOhm; at ff_85 the hand-over moves to 160 to 200 uA, and 10 or 15 mV more on the NMOS pair's offset gave a tz_change of 0.74 or 1.00 dB. This, not the loop offset, lifts tz_change from 0.26 dB at the corners to 0.75 dB in the samples. The ac bench now prints \|A/G - 1\| at 40 kHz at every DC point: over 40 samples at tt_27 it reaches 6.2% (sample 1) and 4.4% at 100 uA (sample 19), against 0.04% nominal (``signoff sim`` of the ac bench, run ``gerr_try``, on the first loop OTA).
      - Not repaired yet. A wider hand-over (degeneration in XM4's source) and larger input devices and folded loads are being sized against the row; the complementary stage of the plan stays
      - Rows ``buffer_gain_error`` (0.5% at the nine corners) and ``buffer_gain_error_mc`` (40 samples at tt_27 and ff_85). At the nine corners the row holds, at most 0.104% (ff_85); over the samples it reaches 6.16% (tt_27 sample 1) with 63 of 80 outside, and that schematic item stands on ``signoff/pending`` as unmet (clean-clone CI at f36b9e2). ``tests/converter_bench.test`` holds stand-ins with 0.51% and 0.49% at 100 nA and at 300 uA, of either sign
+   * - R24
+     - An ambient step blinds OUT for milliseconds
+     - minor
+     - G slews across C on the loop OTA's few output nanoamps, leaving OUT saturated or off VREF
+     - None. No recovery time is specified
+     - No bench steps the ambient
 
 Cases from the second review
 ----------------------------

@@ -1,6 +1,6 @@
 # SKY130 converter schematic
 
-`iv_converter` is the infrared receiver's I-V converter, written directly in SPICE in `design/iv/sky130/iv_converter.spice` from nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1 only. Photocurrent enters IN, the summing node of a shunt-feedback TIA whose output OUT sits at VREF (2.2 V). The ambient part of the current leaves IN through the DC path (`dcpath`, the cell that `cells/sky130.tcl` draws and netlists), whose far node A is driven by a unity-gain buffer from node G. The bootstrap capacitor C joins IN to G, so at the signal frequency A follows IN and the path carries almost no signal current. At DC a low-transconductance OTA integrates OUT - VREF onto G, so the path takes whatever ambient current arrives and no DC flows in Rf.
+`iv_converter` is the infrared receiver's I-V converter, written directly in SPICE in `design/iv/sky130/iv_converter.spice` from nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1 only. Photocurrent enters IN, the summing node of a shunt-feedback TIA whose output OUT sits at VREF (2.2 V). The ambient part of the current leaves IN through the DC path (`dcpath`, the cell that `cells/sky130.tcl` draws and netlists), whose far node A is driven by a unity-gain buffer from node G. The bootstrap capacitor C joins IN to G, so at the signal frequency A follows IN and the path carries almost no signal current. At DC a low-transconductance OTA integrates OUT - VREF onto G, so under steady ambient the path takes the whole ambient current and no DC flows in Rf.
 
 ```
             Cf
@@ -65,6 +65,8 @@ The buffer follows G from 2.19 V (10 nA) down to about 0.55 V (300 uA) and 0.45 
 ### DC-loop OTA
 
 The loop's crossover at 300 uA must stay at or below 10 kHz on the fastest case, which needs Gm of 12 nS or less (finding R1). The pair runs from two 160 nA tails with 2.52 MOhm of res_xhigh_po between its sources, and each side's 64 PMOS load units are copied into the output by one unit, so Gm is about 1/(64 (n R/2 + 1/gm)) with n = 1.25 for the pair's body effect. Gm then follows 1/R, which tracks Rf over the resistor corners. The output units are cascoded, which gives a DC gain above 500 at every corner and output level. `make analysis` prints the hand figure beside the bench: 8.01 against 7.96 nS at tt_27 and 9.31 against 9.26 nS at ff_m40. A probe of the loop_gm bench with the sheet resistance scaled by the card's coefficient, as `res_tc.tcl` does it (the probe deck is not in the repository), read at most 10.1 nS, at ff_85.
+
+The DC loop is slow by design. G moves across C only on the few nanoamps of the OTA's output units, so after a step of ambient OUT is saturated or off VREF for milliseconds while G slews and settles. The specification's rows hold for steady ambient, and no recovery time is specified.
 
 The loop holds OUT at VREF plus this OTA's offset, so Rf carries the offset and at 10 nA the DC path multiplies it by about 6.2 onto A - IN (design review R13). This cell copies each side's 64 load units by one unit at 2.5 nA, deep in weak inversion, and its offset sigma is 41 mV over 40 samples at tt_27. A repaired cell is sized in `design/studies/loop_offset/` (`iv_loop_strings.spice`) but is not in the product yet. It copies each side's 17 load units of 1/12 by a string of eight such units in series (a 1:136 split), feeds one 640 nA tail into the middle of the degeneration, and drives a 20-unit sink mirror from a follower. Its hand budget falls from 39 to 8.3 mV, and 40 samples read 7.5 mV at tt_27, 6.5 mV at tt_85 and 6.0 mV at ff_85 (study runs `before.mc` and `final.mc`). With it the noise bench held A within 83 mV above IN and 169 mV below it over 40 samples at tt_85 and ff_85 (`signoff sim` at f0edc7a, run `newloop`), against 290 mV above and 424 mV below with this cell. The strings cost speed: the OTA's current lags OUT by 27 degrees at 40 kHz where this cell lags 17, and tz_change at the corners rises from 0.26 to about 0.47 dB. In the CI run at 5f16af5 its tran bench printed "out of range for sqrt" from the buffer's XR1 body after a time step too small at 3.4 us, at ss_27 and ss_m40, and the 300 uA transient read 80 dB against 107 dB from .ac, so the cell went back to the study until that is understood.
 
